@@ -1,0 +1,25 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+BUILD := build
+CELLS := swo_pair swo_tail swo_bank swo_buf
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+.PHONY: all cells clean
+all: cells
+
+# XSCHEM NETLISTS
+cells: $(CELLS:%=$(BUILD)/cells/%.spice)
+
+# Parallel xschem runs can exit with no netlist unless HOME has .xschem and undo stays in memory.
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(@D)) -N $(@F) $(abspath $<)
+	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+include $(wildcard mk/*.mk)
+
+clean:
+	rm -rf $(BUILD)

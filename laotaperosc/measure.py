@@ -1,0 +1,180 @@
+import math
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# WRDATA FILES
+def read_wrdata(path, count):
+    """Read an ngspice wrdata file of count real vectors.
+
+    Returns (time, [values, ...]). wrdata writes a scale column ahead of every
+    vector, so each row holds 2 * count fields.
+    """
+    if not isinstance(count, int) or count < 1:
+        raise MeasureError(f"vector count must be a positive integer, got {count!r}")
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    rows = []
+    with path.open() as handle:
+        for number, text in enumerate(handle, start=1):
+            fields = text.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * count:
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * count}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: non-numeric field in {text.strip()!r}") from None
+            if not all(math.isfinite(item) for item in row):
+                raise MeasureError(f"{path}:{number}: non-finite value in {text.strip()!r}")
+            rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
+
+    data = np.array(rows)
+    time = data[:, 0]
+    for index in range(1, count):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise MeasureError(f"{path}: scale column of vector {index + 1} differs from the first")
+    backward = np.flatnonzero(np.diff(time) < 0.0)
+    if backward.size:
+        raise MeasureError(f"{path}: time goes backward after row {backward[0] + 1}")
+    return time, [data[:, 2 * index + 1] for index in range(count)]
+
+
+# INPUT CHECKS
+def _arrays(time, *values):
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(value, dtype=float) for value in values]
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("time must be a 1-D array of at least 2 points")
+    for array in arrays:
+        if array.shape != time.shape:
+            raise MeasureError(f"value has shape {array.shape}, time has {time.shape}")
+    if not np.all(np.isfinite(time)) or any(not np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("non-finite sample")
+    if np.any(np.diff(time) < 0.0):
+        raise MeasureError("time goes backward")
+    return (time, *arrays)
+
+
+# CROSSINGS
+def crossings(time, value, level=0.0, edge="rise"):
+    """All linearly interpolated crossings of level on one edge."""
+    time, value = _arrays(time, value)
+    before, after = value[:-1] - level, value[1:] - level
+    if edge == "rise":
+        hits = np.flatnonzero((before < 0.0) & (after >= 0.0))
+    elif edge == "fall":
+        hits = np.flatnonzero((before > 0.0) & (after <= 0.0))
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    fraction = -before[hits] / (after[hits] - before[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def crossing_time(time, value, level, edge="rise", after=0.0):
+    times = crossings(time, value, level, edge)
+    times = times[times >= after]
+    if not times.size:
+        raise MeasureError(f"no {edge} crossing of {level:g} after {after:g} s")
+    return float(times[0])
+
+
+def frequency(time, value, start, stop):
+    """Frequency from the rising zero crossings inside [start, stop]."""
+    if not start < stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    times = crossings(time, value, 0.0, "rise")
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < 4:
+        raise MeasureError(f"{times.size} rising zero crossings between {start:g} and {stop:g} s, need 4")
+    return float((times.size - 1) / (times[-1] - times[0]))
+
+
+# ENVELOPE AND SETTLING
+def envelope(time, value):
+    """Zero-to-peak amplitude of every full cycle between rising zero crossings.
+
+    Returns (peak_time, amplitude). The amplitude is half the peak-to-peak swing
+    of the cycle, so a small common offset does not bias it.
+    """
+    time, value = _arrays(time, value)
+    edges = np.flatnonzero((value[:-1] < 0.0) & (value[1:] >= 0.0)) + 1
+    if edges.size < 2:
+        raise MeasureError("no full cycle in the signal")
+    peak_times = []
+    amplitudes = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        cycle = value[first:last + 1]
+        top = first + int(np.argmax(cycle))
+        peak_times.append(time[top])
+        amplitudes.append(0.5 * (cycle.max() - cycle.min()))
+    return np.array(peak_times), np.array(amplitudes)
+
+
+def settle_time(time, value, start, band=0.1, final_window=5e-9):
+    """Time after start from which the envelope stays within final * (1 +- band).
+
+    The final amplitude is the mean envelope over the last final_window seconds.
+    """
+    if not band > 0.0 or not final_window > 0.0:
+        raise MeasureError("band and final window must be positive")
+    time, value = _arrays(time, value)
+    peak_times, amplitudes = envelope(time, value)
+
+    keep = peak_times >= start
+    peak_times, amplitudes = peak_times[keep], amplitudes[keep]
+    window = peak_times >= time[-1] - final_window
+    if not np.any(window):
+        raise MeasureError(f"no full cycle in the final {final_window:g} s after {start:g} s")
+    final = float(np.mean(amplitudes[window]))
+    if not final > 0.0:
+        raise MeasureError("final amplitude is zero")
+    low, high = final * (1.0 - band), final * (1.0 + band)
+
+    outside = np.flatnonzero((amplitudes < low) | (amplitudes > high))
+    if not outside.size:
+        return float(peak_times[0] - start)
+    last = outside[-1]
+    if window[last]:
+        raise MeasureError(f"envelope still outside +-{band:g} of {final:g} in the final window")
+
+    # interpolate to the band edge between the last excursion and the next cycle
+    edge = low if amplitudes[last] < low else high
+    t0, t1 = peak_times[last], peak_times[last + 1]
+    a0, a1 = amplitudes[last], amplitudes[last + 1]
+    return float(t0 + (edge - a0) / (a1 - a0) * (t1 - t0) - start)
+
+
+# AVERAGES
+def average(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal with interpolated ends."""
+    time, value = _arrays(time, value)
+    if not start < stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the trace {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, value)
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
+def mean_power(time, voltage, current, start, stop):
+    """Average of v * i over [start, stop].
+
+    ngspice gives a source current flowing into its positive node, so the power
+    drawn from a supply source comes out negative.
+    """
+    time, voltage, current = _arrays(time, voltage, current)
+    return average(time, voltage * current, start, stop)

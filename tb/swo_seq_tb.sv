@@ -1,0 +1,213 @@
+`timescale 1ns / 1ps
+
+module swo_seq_tb;
+
+  localparam int CORE_CYCLES = 1;
+  localparam int READY_CYCLES = 4;
+  localparam real PERIOD = 4.0;  // 250 MHz
+  localparam real LAUNCH = 0.3;  // en and rst_n move this long after a clock edge
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic en = 1'b0;
+  logic bias_en, core_en, ready;
+
+  int cycle = 0;
+  int bias_rise, core_rise, ready_rise;
+  int bias_fall, core_fall, ready_fall;
+  int run = 0;
+  bit was_reset = 1'b0;
+  int passed = 0, failed = 0, unknown_outputs = 0;
+  int first;
+
+  swo_seq #(
+    .CORE_CYCLES(CORE_CYCLES),
+    .READY_CYCLES(READY_CYCLES)
+  ) dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .en(en),
+    .bias_en(bias_en),
+    .core_en(core_en),
+    .ready(ready)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // EDGE NUMBERS OF EVERY TRANSITION
+  always @(posedge clk) cycle++;
+  always @(posedge bias_en) bias_rise = cycle;
+  always @(posedge core_en) core_rise = cycle;
+  always @(posedge ready) ready_rise = cycle;
+  always @(negedge bias_en) bias_fall = cycle;
+  always @(negedge core_en) core_fall = cycle;
+  always @(negedge ready) ready_fall = cycle;
+
+  // REFERENCE MODEL
+  // run counts the edges in a row that saw en high and reset released.
+  always @(posedge clk) run = (rst_n && en) ? run + 1 : 0;
+  always @(negedge rst_n) begin
+    run = 0;
+    was_reset = 1'b1;
+  end
+
+  // Outputs are compared mid-cycle, away from every edge the bench drives. X and Z
+  // are found by reduction XOR because Icarus 13 gives $isunknown of a concatenation as 1.
+  always @(negedge clk)
+    if (was_reset) begin
+      if ((^{bias_en, core_en, ready}) === 1'bx) unknown_outputs++;
+      check({bias_en, core_en, ready} ===
+               {run >= 1, run >= 1 + CORE_CYCLES, run >= 1 + READY_CYCLES},
+             $sformatf("outputs %b%b%b after %0d enabled edges",
+                       bias_en, core_en, ready, run));
+    end
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %.1f ns, edge %0d: %s", $realtime, cycle, what);
+    end
+  endtask
+
+  // Every step starts LAUNCH after an edge, where cycle is settled.
+  task automatic after_edge(input int edge_number);
+    while (cycle < edge_number) begin
+      @(posedge clk);
+      #(LAUNCH);
+    end
+  endtask
+
+  task automatic clear_marks;
+    bias_rise = -1;
+    core_rise = -1;
+    ready_rise = -1;
+    bias_fall = -1;
+    core_fall = -1;
+    ready_fall = -1;
+  endtask
+
+  // Raise en now and return the edge that must set bias_en.
+  task automatic raise_en(output int edge_one);
+    clear_marks();
+    en = 1'b1;
+    edge_one = cycle + 1;
+  endtask
+
+  task automatic check_rises(input int edge_one, input string label);
+    after_edge(edge_one + READY_CYCLES + 2);
+    check(bias_rise == edge_one,
+           $sformatf("%s: bias_en rose at edge %0d, not %0d", label, bias_rise, edge_one));
+    check(core_rise == edge_one + CORE_CYCLES,
+           $sformatf("%s: core_en rose at edge %0d, not %0d", label, core_rise,
+                     edge_one + CORE_CYCLES));
+    check(ready_rise == edge_one + READY_CYCLES,
+           $sformatf("%s: ready rose at edge %0d, not %0d", label, ready_rise,
+                     edge_one + READY_CYCLES));
+  endtask
+
+  task automatic drop_en(input string label);
+    int edge_clear;
+    clear_marks();
+    en = 1'b0;
+    edge_clear = cycle + 1;
+    check(bias_en && core_en && ready, $sformatf("%s: outputs fell before the edge", label));
+    after_edge(edge_clear + 1);
+    check(bias_fall == edge_clear && core_fall == edge_clear && ready_fall == edge_clear,
+           $sformatf("%s: falls at edges %0d %0d %0d, not %0d", label,
+                     bias_fall, core_fall, ready_fall, edge_clear));
+  endtask
+
+  initial begin
+    // POWER-UP RESET
+    // The first reset lands between edges to prove the asynchronous clear from X.
+    #1.0 rst_n = 1'b0;
+    #0.1;
+    check({bias_en, core_en, ready} === 3'b000, "reset did not clear the outputs");
+    after_edge(3);
+    rst_n = 1'b1;
+    after_edge(5);
+
+    // WAKE
+    raise_en(first);
+    check_rises(first, "wake");
+    after_edge(cycle + 10);
+    check(bias_en && core_en && ready, "outputs did not hold while en stayed high");
+
+    // EN LOW, THEN A RESTART
+    drop_en("first drop");
+    after_edge(cycle + 3);
+    raise_en(first);
+    check_rises(first, "restart");
+
+    // EN LOW PART WAY
+    // Dropping en after core_en and before ready must restart the count from zero.
+    drop_en("second drop");
+    raise_en(first);
+    after_edge(first + CORE_CYCLES);
+    check(core_en && !ready, "core_en not up alone before the early drop");
+    en = 1'b0;
+    after_edge(first + READY_CYCLES + 2);
+    check(ready_rise == -1, "ready rose after en fell");
+    check({bias_en, core_en, ready} === 3'b000, "outputs not cleared by the early drop");
+    raise_en(first);
+    check_rises(first, "after the early drop");
+
+    // ONE-CYCLE EN PULSE
+    drop_en("third drop");
+    raise_en(first);
+    after_edge(first);
+    en = 1'b0;
+    after_edge(first + READY_CYCLES + 2);
+    check(bias_rise == first && bias_fall == first + 1,
+           $sformatf("pulse: bias_en high from edge %0d to %0d, not %0d to %0d",
+                     bias_rise, bias_fall, first, first + 1));
+    check(core_rise == -1 && ready_rise == -1, "pulse: core_en or ready rose");
+
+    // RESET PART WAY
+    // rst_n falls between edges, so the clear must come before the next edge.
+    raise_en(first);
+    after_edge(first + 2);
+    #(PERIOD / 4) rst_n = 1'b0;
+    #0.1;
+    check({bias_en, core_en, ready} === 3'b000, "rst_n did not clear at once");
+    after_edge(cycle + 3);
+    check({bias_en, core_en, ready} === 3'b000, "outputs rose under reset");
+
+    // Releasing rst_n with en high wakes from the next edge, as a fresh en would.
+    clear_marks();
+    rst_n = 1'b1;
+    first = cycle + 1;
+    check_rises(first, "reset release with en high");
+
+    // RESET FULLY UP, RELEASE WITH EN LOW
+    rst_n = 1'b0;
+    en = 1'b0;
+    #0.1;
+    check({bias_en, core_en, ready} === 3'b000, "rst_n did not clear the awake outputs");
+    after_edge(cycle + 2);
+    rst_n = 1'b1;
+    after_edge(cycle + 3);
+    check({bias_en, core_en, ready} === 3'b000, "outputs rose with en low");
+    raise_en(first);
+    check_rises(first, "wake after reset");
+
+    after_edge(cycle + 2);
+    check(unknown_outputs == 0, $sformatf("%0d checks saw X or Z", unknown_outputs));
+
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "swo_seq_tb failed");
+    $finish;
+  end
+
+  // Bound the run by edges, so a hung sequence fails instead of running on.
+  initial begin
+    wait (cycle == 400);
+    $display("FAIL: still running at edge 400");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "swo_seq_tb timed out");
+  end
+
+endmodule

@@ -1,0 +1,223 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from laotaperosc import measure
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 15e9
+
+
+def sine(amplitude, stop=12e-9, step=0.5e-12, f=15e9, offset=0.0):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude(time) * np.sin(2 * np.pi * f * time) + offset
+
+
+# WRDATA
+def test_read_wrdata_two_vectors():
+    time, values = measure.read_wrdata(CASES / "wrdata_two.txt", 2)
+    assert time.tolist() == [0.0, 1e-12, 2e-12]
+    assert values[0].tolist() == [0.1, 0.15, 0.2]
+    assert values[1].tolist() == [-0.2, -0.25, -0.3]
+
+
+def test_read_wrdata_round_trip(tmp_path):
+    time = np.linspace(0, 1e-9, 101)
+    path = tmp_path / "trace.txt"
+    rows = [f" {t:.8e}  {np.sin(t * 1e10):.8e}  {t:.8e}  {np.cos(t * 1e10):.8e} " for t in time]
+    path.write_text("\n".join(rows) + "\n")
+    read_time, (first, second) = measure.read_wrdata(path, 2)
+    assert np.allclose(read_time, time, rtol=1e-8, atol=0.0)
+    assert np.allclose(first, np.sin(time * 1e10), atol=1e-8)
+    assert np.allclose(second, np.cos(time * 1e10), atol=1e-8)
+
+
+@pytest.mark.parametrize("name, count, message", [
+    ("wrdata_missing.txt", 2, "no such file"),
+    ("wrdata_empty.txt", 2, "0 data rows"),
+    ("wrdata_garbled.txt", 2, "non-numeric"),
+    ("wrdata_ragged.txt", 2, "3 columns"),
+    ("wrdata_two.txt", 1, "4 columns, expected 2"),
+    ("wrdata_two.txt", 3, "4 columns, expected 6"),
+    ("wrdata_backward.txt", 2, "backward"),
+    ("wrdata_scale.txt", 2, "scale column"),
+    ("wrdata_two.txt", 0, "positive integer"),
+])
+def test_read_wrdata_refuses(name, count, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(CASES / name, count)
+
+
+# FREQUENCY
+@pytest.mark.parametrize("f", [7.5e9, 15e9, 16.2e9])
+def test_frequency_of_a_sine(f):
+    time, value = sine(lambda t: 0.4, f=f)
+    assert measure.frequency(time, value, 2e-9, 10e-9) == pytest.approx(f, rel=1e-5)
+
+
+def test_frequency_ignores_outside_window():
+    time = np.arange(0.0, 8e-9, 0.5e-12)
+    value = np.where(time < 4e-9, np.sin(2 * np.pi * 10e9 * time), np.sin(2 * np.pi * 15e9 * time))
+    assert measure.frequency(time, value, 0.5e-9, 3.9e-9) == pytest.approx(10e9, rel=1e-5)
+    assert measure.frequency(time, value, 4.1e-9, 7.9e-9) == pytest.approx(15e9, rel=1e-5)
+
+
+def test_frequency_needs_four_crossings():
+    time, value = sine(lambda t: 0.4)
+    with pytest.raises(measure.MeasureError, match="need 4"):
+        measure.frequency(time, value, 1e-9, 1e-9 + 2.5 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, value, 2e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.zeros_like(time), 0.0, 10e-9)
+
+
+def test_measurements_refuse_bad_arrays():
+    time, value = sine(lambda t: 0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, value[:-1], 0.0, 10e-9)
+    broken = value.copy()
+    broken[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(time, broken)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time[::-1], value, 0.0, 10e-9)
+
+
+# CROSSINGS
+def triangle():
+    time = np.linspace(0.0, 4e-9, 401)
+    return time, 1.0 - np.abs((time % 2e-9) - 1e-9) / 1e-9
+
+
+def test_crossing_time_rise_and_fall():
+    time, value = triangle()  # 0 at t = 0, 1 at 1 ns, 0 at 2 ns
+    assert measure.crossing_time(time, value, 0.25) == pytest.approx(0.25e-9, rel=1e-9)
+    assert measure.crossing_time(time, value, 0.25, edge="fall") == pytest.approx(1.75e-9, rel=1e-9)
+    assert measure.crossing_time(time, value, 0.255, after=1e-9) == pytest.approx(2.255e-9, rel=1e-9)
+    assert measure.crossing_time(time, value, 0.6, edge="fall", after=2e-9) == pytest.approx(3.4e-9, rel=1e-9)
+
+
+def test_crossing_time_refuses():
+    time, value = triangle()
+    with pytest.raises(measure.MeasureError, match="no rise crossing"):
+        measure.crossing_time(time, value, 1.5)
+    with pytest.raises(measure.MeasureError, match="no fall crossing"):
+        measure.crossing_time(time, value, 0.5, edge="fall", after=3.6e-9)
+    with pytest.raises(measure.MeasureError, match="edge"):
+        measure.crossing_time(time, value, 0.5, edge="both")
+
+
+# ENVELOPE
+def test_envelope_of_a_steady_sine():
+    time, value = sine(lambda t: 0.3, stop=2e-9, offset=0.02)
+    peak_times, amplitudes = measure.envelope(time, value)
+    assert amplitudes == pytest.approx(np.full(amplitudes.shape, 0.3), rel=1e-3)
+    assert amplitudes.size == 29
+    # the offset puts t = 0 above zero, so the first full cycle starts near one period
+    assert peak_times[0] == pytest.approx(1.25 * PERIOD, abs=1e-12)
+
+
+def test_envelope_follows_growth():
+    time, value = sine(lambda t: 0.1 + 0.1 * t / 2e-9, stop=2e-9)
+    peak_times, amplitudes = measure.envelope(time, value)
+    assert np.all(np.diff(amplitudes) > 0)
+    assert amplitudes == pytest.approx(0.1 + 0.1 * (peak_times + 0.25 * PERIOD) / 2e-9, rel=2e-3)
+
+
+def test_envelope_needs_a_full_cycle():
+    time, value = sine(lambda t: 0.3, stop=1.5 * PERIOD)
+    with pytest.raises(measure.MeasureError, match="full cycle"):
+        measure.envelope(time, value)
+
+
+# SETTLING
+ENABLE = 1e-9
+TAU = 0.5e-9
+
+
+def rising(t):
+    return np.where(t > ENABLE, 0.3 * (1 - np.exp(-(t - ENABLE) / TAU)), 0.0)
+
+
+def overshoot(t):
+    return np.where(t > ENABLE, 0.3 * (1 + 0.5 * np.exp(-(t - ENABLE) / TAU)), 0.0)
+
+
+def test_settle_time_of_a_growing_sine():
+    time, value = sine(rising)
+    assert measure.settle_time(time, value, ENABLE) == pytest.approx(TAU * math.log(10), abs=0.03e-9)
+    assert measure.settle_time(time, value, ENABLE, band=0.02) == pytest.approx(TAU * math.log(50), abs=0.03e-9)
+
+
+def test_settle_time_from_above():
+    time, value = sine(overshoot)
+    assert measure.settle_time(time, value, ENABLE) == pytest.approx(TAU * math.log(5), abs=0.03e-9)
+
+
+def steps(first, second):
+    def amplitude(t):
+        return np.select([t < 3e-9, t < 5e-9], [first, second], 0.3)
+    return amplitude
+
+
+@pytest.mark.parametrize("first, second", [(0.15, 0.4), (0.4, 0.15)])
+def test_settle_time_takes_the_last_excursion(first, second):
+    time, value = sine(steps(first, second))
+    assert measure.settle_time(time, value, 0.5e-9) == pytest.approx(4.5e-9, abs=PERIOD)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.15, 0.3, 3e-9), (0.45, 0.3, 3e-9), (0.3, 0.15, 5e-9), (0.3, 0.45, 5e-9),
+])
+def test_settle_time_with_one_excursion(first, second, expected):
+    time, value = sine(steps(first, second))
+    assert measure.settle_time(time, value, 0.0) == pytest.approx(expected, abs=PERIOD)
+
+
+def test_settle_time_of_a_settled_sine():
+    time, value = sine(lambda t: 0.3)
+    assert measure.settle_time(time, value, 0.0) == pytest.approx(1.25 * PERIOD, abs=2e-12)
+
+
+def test_settle_time_refuses():
+    time, value = sine(lambda t: 0.05 + 0.3 * t / 12e-9)
+    with pytest.raises(measure.MeasureError, match="final window"):
+        measure.settle_time(time, value, 0.0)
+
+    time, value = sine(lambda t: np.where(t < 5e-9, 0.3, 0.0))
+    with pytest.raises(measure.MeasureError, match="final"):
+        measure.settle_time(time, value, 0.0)
+
+    time, value = sine(rising)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, ENABLE, final_window=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 20e-9)
+
+
+# AVERAGES
+def test_average_of_a_ramp_off_the_samples():
+    time = np.linspace(0.0, 1e-9, 11)
+    value = 2.0 * time / 1e-9
+    assert measure.average(time, value, 0.13e-9, 0.57e-9) == pytest.approx(0.7, rel=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, value, 0.5e-9, 1.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, value, 0.5e-9, 0.5e-9)
+
+
+def test_mean_power_of_a_supply():
+    time = np.arange(0.0, 4e-9, 0.25e-12)
+    voltage = np.full(time.shape, 1.2)
+    current = -0.01 * (1 + 0.5 * np.sin(2 * np.pi * 15e9 * time))
+    window = (1e-9, 1e-9 + 30 * PERIOD)
+    assert measure.mean_power(time, voltage, current, *window) == pytest.approx(-0.012, rel=1e-5)
+    assert measure.mean_power(time, current, voltage, *window) == pytest.approx(-0.012, rel=1e-5)
+
+    # in-phase ripple on both adds v i / 2 to the product
+    ripple = 1.2 + 0.1 * np.sin(2 * np.pi * 15e9 * time)
+    expected = -0.01 * (1.2 + 0.5 * 0.1 / 2)
+    assert measure.mean_power(time, ripple, current, *window) == pytest.approx(expected, rel=1e-5)
