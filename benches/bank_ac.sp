@@ -25,9 +25,10 @@ XBANK lp ln b0 b1 b2 b3 b4 avdd 0 swo_bank
 .control
 set num_threads=1
 
-* every code at 15 GHz
-* Each plot is destroyed once read, so an analysis that fails leaves no vectors and the
-* next let stops the run instead of reusing the previous code's values.
+* EVERY CODE AT 15 GHZ
+* Each plot is destroyed once read. A failed analysis then leaves no vectors, its done
+* entry stays 0 and no figure is printed, rather than the previous code's values.
+let done = vector(34)*0
 let cap = vector(32)*0
 let q = vector(32)*0
 let k = 0
@@ -38,21 +39,24 @@ while k < 32
   let y = -i(vlp)/(v(lp)-v(ln))
   let cap[k] = imag(y)/(2*pi*15e9)*1e15
   let q[k] = imag(y)/real(y)
+  let done[k] = 1+0*real(y)
   destroy $curplot
   let k = k + 1
 end
 
-* leakage at the ends of the range
+* LEAKAGE AT BOTH ENDS
 let leak = vector(2)*0
 alterparam code = 0
 reset
 op
 let leak[0] = -i(vavdd)*1e6
+let done[32] = 1+0*i(vavdd)
 destroy $curplot
 alterparam code = 31
 reset
 op
 let leak[1] = -i(vavdd)*1e6
+let done[33] = 1+0*i(vavdd)
 destroy $curplot
 
 * FIGURES
@@ -70,19 +74,23 @@ let step_min_ff = vecmin(step)
 let step_max_ff = vecmax(step)
 let ileak_code0_ua = leak[0]
 let ileak_code31_ua = leak[1]
-echo "c_empty_ff = $&c_empty_ff"
-echo "c_bit0_ff = $&c_bit0_ff"
-echo "c_bit1_ff = $&c_bit1_ff"
-echo "c_bit2_ff = $&c_bit2_ff"
-echo "c_bit3_ff = $&c_bit3_ff"
-echo "c_bit4_ff = $&c_bit4_ff"
-echo "c_full_ff = $&c_full_ff"
-echo "step_min_ff = $&step_min_ff"
-echo "step_max_ff = $&step_max_ff"
-echo "q_code0 = $&q_code0"
-echo "q_code31 = $&q_code31"
-echo "ileak_code0_ua = $&ileak_code0_ua"
-echo "ileak_code31_ua = $&ileak_code31_ua"
+if vecmin(done) > 0.5
+  echo "c_empty_ff = $&c_empty_ff"
+  echo "c_bit0_ff = $&c_bit0_ff"
+  echo "c_bit1_ff = $&c_bit1_ff"
+  echo "c_bit2_ff = $&c_bit2_ff"
+  echo "c_bit3_ff = $&c_bit3_ff"
+  echo "c_bit4_ff = $&c_bit4_ff"
+  echo "c_full_ff = $&c_full_ff"
+  echo "step_min_ff = $&step_min_ff"
+  echo "step_max_ff = $&step_max_ff"
+  echo "q_code0 = $&q_code0"
+  echo "q_code31 = $&q_code31"
+  echo "ileak_code0_ua = $&ileak_code0_ua"
+  echo "ileak_code31_ua = $&ileak_code31_ua"
+else
+  echo "bank_ac: an analysis failed, no figures"
+end
 .endc
 
 .end

@@ -12,18 +12,18 @@ C {ipin.sym} -200 -320 0 0 {name=p5 lab=NB}
 C {ipin.sym} -200 -300 0 0 {name=p6 lab=EN}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=AVDD}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l9 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 30 0 1 {name=l10 sig_type=std_logic lab=GP}
-T {50 fF, about 5 times the follower input} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CCN model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+T {150 fF, about 7 times the follower input} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CCN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l11 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 260 30 0 1 {name=l12 sig_type=std_logic lab=GN}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RBP model=rppd w=0.5u l=22u body=VSS m=1 b=0 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RBP model=rppd w=0.5u l=17u body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l13 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 520 30 0 1 {name=l14 sig_type=std_logic lab=VBB}
-T {12 kohm, R (Cc + Cin) near 0.75 ns} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RBN model=rppd w=0.5u l=22u body=VSS m=1 b=0 spiceprefix=X}
+T {9 kohm, R (Cc + Cin) near 1.5 ns} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RBN model=rppd w=0.5u l=17u body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l15 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 780 30 0 1 {name=l16 sig_type=std_logic lab=VBB}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RT model=rppd w=0.5u l=7.5u body=VSS m=1 b=0 spiceprefix=X}
@@ -54,13 +54,13 @@ C {lab_pin.sym} 800 170 0 1 {name=l31 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 760 200 0 0 {name=l32 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 800 230 0 1 {name=l33 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 800 200 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MCP l=0.2u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MCP l=0.2u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l35 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1020 200 0 0 {name=l36 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1060 230 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {48 unit fingers, 1.2 mA} 1080 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MCN l=0.2u w=48u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 unit fingers, 1 mA} 1080 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MCN l=0.2u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l39 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1280 200 0 0 {name=l40 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1320 230 0 1 {name=l41 sig_type=std_logic lab=VSS}

@@ -56,12 +56,12 @@ C {lab_pin.sym} 240 200 0 0 {name=l37 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 280 230 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 200 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {two unit fingers at 25 uA each, same L as every mirror output} 300 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.2u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MT l=0.2u w=64u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l40 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 500 200 0 0 {name=l41 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 540 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 200 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {32 unit fingers, 0.8 mA tail at Vds near 0.15 V} 560 240 0 0 0.2 0.2 {}
+T {64 unit fingers, wide so the stack current sets the tail near 0.7 mA at typical} 560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MS4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l44 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 760 200 0 0 {name=l45 sig_type=std_logic lab=CORE_EN}
@@ -79,3 +79,35 @@ C {lab_pin.sym} 1280 200 0 0 {name=l53 sig_type=std_logic lab=core_b}
 C {lab_pin.sym} 1320 230 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 200 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {holds the tail off until core_en} 1340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l56 sig_type=std_logic lab=nbst}
+C {lab_pin.sym} -20 400 0 0 {name=l57 sig_type=std_logic lab=BIAS_EN}
+C {lab_pin.sym} 20 370 0 1 {name=l58 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 20 400 0 1 {name=l59 sig_type=std_logic lab=AVDD}
+T {charges the boost capacitor to AVDD in sleep} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 400 0 0 {name=CB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 370 0 1 {name=l60 sig_type=std_logic lab=nbst}
+C {lab_pin.sym} 260 430 0 1 {name=l61 sig_type=std_logic lab=VSS}
+T {150 fF, shares charge with about 250 fF of gates on NB} 300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 370 0 1 {name=l62 sig_type=std_logic lab=nbst}
+C {lab_pin.sym} 500 400 0 0 {name=l63 sig_type=std_logic lab=BIAS_EN}
+C {lab_pin.sym} 540 430 0 1 {name=l64 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 540 400 0 1 {name=l65 sig_type=std_logic lab=VSS}
+T {dumps the boost charge onto NB at bias_en} 560 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 430 0 1 {name=l66 sig_type=std_logic lab=ntst}
+C {lab_pin.sym} 760 400 0 0 {name=l67 sig_type=std_logic lab=CORE_EN}
+C {lab_pin.sym} 800 370 0 1 {name=l68 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 800 400 0 1 {name=l69 sig_type=std_logic lab=AVDD}
+T {charges the tail boost capacitor until core_en} 820 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=CT model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 370 0 1 {name=l70 sig_type=std_logic lab=ntst}
+C {lab_pin.sym} 1040 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
+T {75 fF, lifts the tail gate so NB dips little at core_en} 1080 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MB4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l72 sig_type=std_logic lab=ntst}
+C {lab_pin.sym} 1280 400 0 0 {name=l73 sig_type=std_logic lab=CORE_EN}
+C {lab_pin.sym} 1320 430 0 1 {name=l74 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1320 400 0 1 {name=l75 sig_type=std_logic lab=VSS}
+T {dumps the charge onto the tail gate at core_en} 1340 440 0 0 0.2 0.2 {}

@@ -178,3 +178,25 @@ def mean_power(time, voltage, current, start, stop):
     """
     time, voltage, current = _arrays(time, voltage, current)
     return average(time, voltage * current, start, stop)
+
+
+# DC LEVELS
+def level_settle_time(time, value, start, tolerance, final_window=5e-9, smooth=0.2e-9):
+    """Time after start from which value, averaged over smooth seconds, stays within
+    tolerance (volts) of its mean over the last final_window seconds.
+    """
+    if not tolerance > 0.0 or not final_window > 0.0 or not smooth > 0.0:
+        raise MeasureError("tolerance, final window and smoothing must be positive")
+    time, value = _arrays(time, value)
+    if not time[0] <= start < time[-1] - final_window:
+        raise MeasureError(f"start {start:g} s leaves no final window in the trace")
+    final = average(time, value, time[-1] - final_window, time[-1])
+
+    grid = np.arange(start, time[-1] - smooth, smooth)
+    means = np.array([average(time, value, t, t + smooth) for t in grid])
+    outside = np.flatnonzero(np.abs(means - final) > tolerance)
+    if not outside.size:
+        return 0.0
+    if grid[outside[-1]] + smooth >= time[-1] - final_window:
+        raise MeasureError(f"level still outside +-{tolerance:g} V of {final:g} V in the final window")
+    return float(grid[outside[-1]] + smooth - start)

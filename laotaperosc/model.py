@@ -36,8 +36,8 @@ class ModelParams:
     @classmethod
     def from_json(cls, text):
         data = json.loads(text)
-        if not isinstance(data, dict) or set(data) != {"c_fixed", "c_bits"}:
-            raise ValueError("model JSON must be an object with exactly c_fixed and c_bits")
+        if not isinstance(data, dict) or not {"c_fixed", "c_bits"} <= set(data) <= {"c_fixed", "c_bits", "generated_by"}:
+            raise ValueError("model JSON must be an object with c_fixed and c_bits, and at most generated_by")
         if not isinstance(data["c_bits"], list):
             raise ValueError("c_bits must be a list")
         return cls(data["c_fixed"], tuple(data["c_bits"]))

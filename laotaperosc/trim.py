@@ -61,6 +61,11 @@ def pick_code(model_params, reference_code, f_measured_hz, target_hz=15.0e9):
     return code
 
 
+def reference_code(model_params, target_hz=15.0e9):
+    """The untrimmed code: the one the model picks for target_hz with no fit."""
+    return int(np.argmin(np.abs(model.frequencies(model_params) - target_hz)))
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m laotaperosc.trim",

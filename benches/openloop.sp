@@ -1,0 +1,58 @@
+* swo_lo with the pair's loop broken, loop gain at code 31
+.include ../spice/swo_line.spice
+.include ../spice/mixer_load.spice
+.include ../spice/iref_source.spice
+
+* SUPPLIES AND STATIC ENABLES
+vavdd AVDD 0 {vdd}
+vvref VREF 0 {vdd}
+xref IREF VREF 0 iref_source
+xref_b IREF_B VREF 0 iref_source
+vbias bias_en 0 {vdd}
+vcore core_en 0 {vdd}
+vcode code 0 {vdd}
+
+* OPEN CORE
+* Each pair copy drives one line end and keeps the other drain on a stimulus node, so
+* LP and LN carry the same devices as in the closed core. The 1 kH chokes hold the
+* stimulus nodes at the closed-loop operating point.
+xpa LP drive_n TAIL core_en AVDD 0 swo_pair
+xpb drive_p LN TAIL core_en AVDD 0 swo_pair
+* Two tails in parallel give each pair device its closed-loop current and keep the
+* tail noise common to both line ends.
+xtail IREF TAIL NB bias_en core_en AVDD 0 swo_tail
+xtail_b IREF_B TAIL NB_B bias_en core_en AVDD 0 swo_tail
+xbank LP LN code code code code code AVDD 0 swo_bank
+xline LP LN swo_line
+xwlp LP 0 cparasitic c=15f
+xwln LN 0 cparasitic c=15f
+xwtail TAIL 0 cparasitic c=5f
+xwnb NB 0 cparasitic c=10f
+xwnb_b NB_B 0 cparasitic c=10f
+lchoke_p drive_p LP 1k
+lchoke_n drive_n LN 1k
+cstim_p drive_p stim_p 1
+cstim_n drive_n stim_n 1
+vstim_p stim_p 0 dc 0 ac 0.5
+vstim_n stim_n 0 dc 0 ac 0.5 180
+
+* BUFFER AND MIXER AS IN swo_lo
+xbuf LP LN LOP LON NB bias_en AVDD 0 swo_buf
+xwop LOP 0 cparasitic c=5f
+xwon LON 0 cparasitic c=5f
+xmix LOP LON 0 mixer_load
+
+.control
+set num_threads=1
+op
+ac lin 2001 10g 20g
+let gain = (v(LP) - v(LN)) / (v(drive_p) - v(drive_n))
+let phase = cph(gain) * 180 / pi
+let magnitude = mag(gain)
+meas ac f_zero when phase=0 cross=1
+meas ac loop_gain find magnitude at=f_zero
+let f_ghz = f_zero * 1e-9
+echo "loop_gain = $&loop_gain"
+echo "f_zero_ghz = $&f_ghz"
+.endc
+.end

@@ -1,0 +1,43 @@
+* swo_lo tuning range at codes 0 and 31, and the step near 15 GHz
+.include ../spice/swo_lo.spice
+.include ../spice/mixer_load.spice
+.include ../spice/iref_source.spice
+
+.param code=0
+
+* SUPPLIES AND REFERENCE
+vavdd AVDD 0 {vdd}
+vvref VREF 0 {vdd}
+xref IREF VREF 0 iref_source
+
+* ENABLES FOUR CYCLES APART AS THE SEQUENCER GIVES THEM
+vbias bias_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
+rbias bias_src bias_en 500
+vcore core_src 0 pwl(0 0 4.2n 0 4.25n {vdd})
+rcore core_src core_en 500
+
+* CODE
+vb0 b0 0 {vdd*(floor(code/1)%2)}
+vb1 b1 0 {vdd*(floor(code/2)%2)}
+vb2 b2 0 {vdd*(floor(code/4)%2)}
+vb3 b3 0 {vdd*(floor(code/8)%2)}
+vb4 b4 0 {vdd*(floor(code/16)%2)}
+
+xlo LOP LON IREF bias_en core_en b0 b1 b2 b3 b4 AVDD 0 swo_lo
+xmix LOP LON 0 mixer_load
+
+.options method=gear reltol=1e-4
+.save v(LOP) v(LON)
+
+* The reference code 14 and code 15 bracket 15 GHz at typical.
+.control
+set num_threads=1
+foreach c 0 31 14 15
+  alterparam code=$c
+  reset
+  tran 0.5p 13n 0 0.5p
+  wrdata tune_{$c}.txt v(LOP)-v(LON)
+  destroy all
+end
+.endc
+.end
