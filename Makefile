@@ -6,8 +6,8 @@ BUILD := build
 CELLS := swo_pair swo_tail swo_bank swo_buf
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all cells clean
-all: cells
+.PHONY: all cells deps test wake signoff clean
+all: cells seq ladders
 
 # XSCHEM NETLISTS
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
@@ -20,6 +20,20 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
 
 include $(wildcard mk/*.mk)
+
+# CHECKS
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+test: deps all
+	$(PYTHON) -m pytest -q
+
+# Wake of the whole macro at the typical corner, with its figures.
+wake: all
+	signoff sim signoff/laotaperosc.toml wake --corner tt
+
+signoff: all
+	signoff run signoff/laotaperosc.toml
 
 clean:
 	rm -rf $(BUILD)

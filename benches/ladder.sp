@@ -33,10 +33,10 @@ cu3_f u3f_p u3f_n {c_full}
 itaper_f tf_n tf_p dc 0 ac 1
 iu3_f u3f_n u3f_p dc 0 ac 1
 
-* Q is the resonance over its -3 dB width of |Z|, found on a 2.25 MHz grid with interpolation.
+* Q is the resonance over its -3 dB width of |Z|, found on a 2.3 MHz grid with interpolation.
 .control
 set num_threads=1
-ac lin 4001 12g 21g
+ac lin 6001 12g 26g
 let best = 0
 foreach name t u1 u2 u3 u4 u5 tr u3r tf u3f
   let z = mag(v({$name}_p) - v({$name}_n))

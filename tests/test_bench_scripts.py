@@ -1,0 +1,102 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+STEP = 0.5e-12
+
+
+def write_trace(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def run(script, folder, **env):
+    environment = os.environ | {"SIGNOFF_DIR": str(folder)} | env
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def step(time, at, high=1.2):
+    return np.where(time >= at, high, 0.0)
+
+
+def wake_trace(folder, amplitude=0.4, f=15e9, t_en=1e-9, t_core=9e-9, t_ready=21e-9, settle=14e-9):
+    time = np.arange(0.0, 40e-9, STEP)
+    growth = np.clip((time - t_core) / (settle - t_core), 0.0, 1.0)
+    envelope = amplitude * growth
+    lo = envelope * np.sin(2 * np.pi * f * time)
+    core = 2 * lo + 1e-3 * (time > t_core)
+    nb = 0.5 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.5e-9))
+    gate = 0.9 + 0.0 * time
+    iavdd = -np.where(time > t_core, 2e-3, 0.0)
+    idvdd = -np.where(time > t_core, 0.1e-3, 0.0)
+    write_trace(folder / "wake.txt", time, step(time, t_en), step(time, t_ready), lo, core, nb, gate, iavdd,
+                idvdd, step(time, t_core))
+
+
+def test_wake_known_answers(tmp_path):
+    wake_trace(tmp_path)
+    result, figures = run("wake.py", tmp_path, SIGNOFF_VDD="1.2", SIGNOFF_DVDD="1.0")
+    assert result.returncode == 0, result.stderr
+    assert figures["swing_mv"] == pytest.approx(400, rel=0.01)
+    assert figures["f_ghz"] == pytest.approx(15.0, rel=1e-4)
+    assert figures["ready_ns"] == pytest.approx(20.0, abs=0.01)
+    assert figures["core_en_ns"] == pytest.approx(8.0, abs=0.01)
+    # the envelope enters the 10% band at 90% of a linear ramp from 9 to 14 ns
+    assert figures["settle_ns"] == pytest.approx(9.0 + 0.9 * 5.0 - 1.0, abs=0.1)
+    assert figures["ready_margin_ns"] == pytest.approx(20.0 - figures["settle_ns"], abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.2 * 2.0 + 1.0 * 0.1, rel=1e-3)
+    # largest value 0.9 to 1.1 ns after core_en, on a ramp of 2 x 0.4 V over 5 ns
+    assert figures["seed_mv"] == pytest.approx(2 * 0.4 * 1.1 / 5 * 1e3 + 1.0, rel=0.03)
+
+
+def test_wake_late_ready_gives_negative_margin(tmp_path):
+    wake_trace(tmp_path, t_ready=12e-9, settle=16e-9)
+    result, figures = run("wake.py", tmp_path, SIGNOFF_VDD="1.2", SIGNOFF_DVDD="1.2")
+    assert result.returncode == 0, result.stderr
+    assert figures["ready_margin_ns"] < -3.0
+
+
+def test_wake_missing_trace_fails(tmp_path):
+    result, figures = run("wake.py", tmp_path, SIGNOFF_VDD="1.2", SIGNOFF_DVDD="1.2")
+    assert result.returncode != 0
+    assert "swing_mv" not in figures
+
+
+def test_wake_no_oscillation_fails(tmp_path):
+    wake_trace(tmp_path, amplitude=0.0)
+    result, figures = run("wake.py", tmp_path, SIGNOFF_VDD="1.2", SIGNOFF_DVDD="1.2")
+    assert result.returncode != 0
+
+
+def tune_traces(folder, frequencies):
+    time = np.arange(0.0, 13e-9, STEP)
+    for code, f in frequencies.items():
+        write_trace(folder / f"tune_{code}.txt", time, 0.3 * np.sin(2 * np.pi * f * time))
+
+
+def test_tune_known_answers(tmp_path):
+    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, 14: 15.0e9, 15: 14.95e9})
+    result, figures = run("tune.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["f_code0_ghz"] == pytest.approx(15.8, rel=1e-4)
+    assert figures["f_code31_ghz"] == pytest.approx(14.2, rel=1e-4)
+    assert figures["step_pct"] == pytest.approx(0.05 / 15.0 * 100, rel=0.02)
+
+
+def test_tune_missing_code_fails(tmp_path):
+    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, 14: 15.0e9})
+    result, figures = run("tune.py", tmp_path)
+    assert result.returncode != 0
