@@ -9,6 +9,7 @@ vavdd AVDD 0 {vdd}
 vvref VREF 0 {vdd}
 xref IREF VREF 0 iref_source
 vbias bias_en 0 {vdd}
+vhold hold 0 0
 vcore core_en 0 {vdd}
 vb0 b0 0 {vdd*(floor(code/1)%2)}
 vb1 b1 0 {vdd*(floor(code/2)%2)}
@@ -17,8 +18,8 @@ vb3 b3 0 {vdd*(floor(code/8)%2)}
 vb4 b4 0 {vdd*(floor(code/16)%2)}
 
 * swo_lo as its netlist has it, with the line ends brought out
-xcore LP LN IREF NB bias_en core_en b0 b1 b2 b3 b4 AVDD 0 swo_core
-xbuf LP LN LOP LON NB bias_en AVDD 0 swo_buf
+xcore LP LN IREF NB bias_en hold core_en b0 b1 b2 b3 b4 AVDD 0 swo_core
+xbuf LP LN LOP LON NB hold bias_en AVDD 0 swo_buf
 xwop LOP 0 cparasitic c=5f
 xwon LON 0 cparasitic c=5f
 xmix LOP LON 0 mixer_load

@@ -4,7 +4,7 @@
 .include ../spice/mixer_load.spice
 .include ../spice/iref_source.spice
 
-.param refcode=14
+.param refcode=15
 
 * SUPPLIES
 vavdd AVDD 0 {vdd}

@@ -19,7 +19,7 @@ def lo_deck(code):
     circuit = body.split(".control")[0].replace(".include ../", f".include {ROOT}/")
     circuit = circuit.replace(".param code=0", f".param code={code}")
     return (f"* swo_lo at code {code} for the trim procedure\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{circuit}.control\nset num_threads=1\ntran 0.5p 13n 0 0.5p\n"
+            f"{circuit}.control\nset num_threads=1\ntran 0.5p 14n 0 0.5p\n"
             f"wrdata lo_{code}.txt v(LOP)-v(LON)\n.endc\n.end\n")
 
 

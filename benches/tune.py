@@ -2,9 +2,10 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from laotaperosc import measure
+from laotaperosc import measure, model, trim
 
 WINDOW = 3e-9
+SHIPPED = "laotaperosc/shipped_model.json"
 
 
 def code_frequency(folder, code):
@@ -14,12 +15,14 @@ def code_frequency(folder, code):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    f0, f31, f14, f15 = (code_frequency(folder, code) for code in (0, 31, 14, 15))
+    reference = trim.reference_code(model.ModelParams.load(SHIPPED))
+    f0, f31, f_reference, f_next = (code_frequency(folder, code) for code in (0, 31, reference, reference + 1))
     print(f"f_code0_ghz = {f0 * 1e-9:.4f}")
     print(f"f_code31_ghz = {f31 * 1e-9:.4f}")
-    print(f"f_code14_ghz = {f14 * 1e-9:.4f}")
-    print(f"f_code15_ghz = {f15 * 1e-9:.4f}")
-    print(f"step_pct = {(f14 - f15) / f14 * 100:.4f}")
+    print(f"reference_code = {reference}")
+    print(f"f_reference_ghz = {f_reference * 1e-9:.4f}")
+    print(f"f_next_ghz = {f_next * 1e-9:.4f}")
+    print(f"step_pct = {(f_reference - f_next) / f_reference * 100:.4f}")
 
 
 if __name__ == "__main__":

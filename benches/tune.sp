@@ -10,9 +10,11 @@ vavdd AVDD 0 {vdd}
 vvref VREF 0 {vdd}
 xref IREF VREF 0 iref_source
 
-* ENABLES FOUR CYCLES APART AS THE SEQUENCER GIVES THEM
+* ENABLES ONE CYCLE APART AS THE SEQUENCER GIVES THEM
 vbias bias_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
 rbias bias_src bias_en 500
+vhold hold_src 0 pwl(0 0 0.2n 0 0.25n {vdd} 8.2n {vdd} 8.25n 0)
+rhold hold_src hold 500
 vcore core_src 0 pwl(0 0 4.2n 0 4.25n {vdd})
 rcore core_src core_en 500
 
@@ -23,19 +25,19 @@ vb2 b2 0 {vdd*(floor(code/4)%2)}
 vb3 b3 0 {vdd*(floor(code/8)%2)}
 vb4 b4 0 {vdd*(floor(code/16)%2)}
 
-xlo LOP LON IREF bias_en core_en b0 b1 b2 b3 b4 AVDD 0 swo_lo
+xlo LOP LON IREF bias_en hold core_en b0 b1 b2 b3 b4 AVDD 0 swo_lo
 xmix LOP LON 0 mixer_load
 
 .options method=gear reltol=1e-4
 .save v(LOP) v(LON)
 
-* The reference code 14 and code 15 bracket 15 GHz at typical.
+* The reference code 15 and code 16 bracket 15 GHz at typical.
 .control
 set num_threads=1
-foreach c 0 31 14 15
+foreach c 0 31 15 16
   alterparam code=$c
   reset
-  tran 0.5p 13n 0 0.5p
+  tran 0.5p 14n 0 0.5p
   wrdata tune_{$c}.txt v(LOP)-v(LON)
   destroy all
 end

@@ -4,7 +4,7 @@
 .include ../spice/mixer_load.spice
 .include ../spice/iref_source.spice
 
-.param refcode=14
+.param refcode=15
 
 * SUPPLIES
 vavdd AVDD 0 {vdd}
@@ -17,10 +17,10 @@ rclk clk_src clk_in 200
 xclkbuf CLK clk_in DVDD 0 sg13g2_buf_4
 
 * RESET AND EN
-* EN comes from a kit flip-flop on CLK, so it lands about 0.2 ns after the edge at 4.5 ns.
-vrst rst_src 0 pwl(0 0 1.2n 0 1.25n {dvdd})
+* EN comes from a kit flip-flop on CLK, so it lands about 0.2 ns after the edge at 0.5 ns.
+vrst rst_src 0 pwl(0 0 0.1n 0 0.15n {dvdd})
 rrst rst_src RSTN 1k
-vd en_d_src 0 pwl(0 0 2.5n 0 2.55n {dvdd})
+vd en_d_src 0 pwl(0 0 0.2n 0 0.25n {dvdd})
 rd en_d_src en_d 1k
 xenff EN CLK en_d RSTN DVDD 0 sg13g2_dfrbpq_1
 
@@ -43,11 +43,11 @@ xmix LOP LON 0 mixer_load
 cready READY 0 5f
 
 .options method=gear reltol=1e-4
-.save v(EN) v(READY) v(LOP) v(LON) v(xdut.xlo.lp) v(xdut.xlo.ln) v(xdut.xlo.nb) v(xdut.xlo.xbuf.gp) i(vavdd) i(vdvdd) v(xdut.core_en)
+.save v(EN) v(READY) v(LOP) v(LON) v(xdut.xlo.lp) v(xdut.xlo.ln) v(xdut.xlo.nb) v(xdut.xlo.xcore.vbn) v(xdut.xlo.xcore.xpair.gp) v(xdut.xlo.xbuf.gp) i(vavdd) i(vdvdd) v(xdut.core_en) v(xdut.bias_hold)
 
 .control
 set num_threads=1
-tran 0.5p 38n 0 0.5p
-wrdata wake.txt v(EN) v(READY) v(LOP)-v(LON) v(xdut.xlo.lp)-v(xdut.xlo.ln) v(xdut.xlo.nb) v(xdut.xlo.xbuf.gp) i(vavdd) i(vdvdd) v(xdut.core_en)
+tran 0.5p 32n 0 0.5p
+wrdata wake.txt v(EN) v(READY) v(LOP)-v(LON) v(xdut.xlo.lp)-v(xdut.xlo.ln) v(xdut.xlo.nb) v(xdut.xlo.xcore.vbn) v(xdut.xlo.xcore.xpair.gp) v(xdut.xlo.xbuf.gp) i(vavdd) i(vdvdd) v(xdut.core_en) v(xdut.bias_hold)
 .endc
 .end

@@ -1,11 +1,15 @@
 Design review
 =============
 
-The plan was reviewed twice by reviewers who had only the specification, the plan and
-the locked limits. They worked concrete cases through it and reported faults they could
-show. The first review, by reading and arithmetic, covered the whole plan. The second
-covered our later changes (the start kick on the pair, NB charging and the open-loop
-bench) and ran short ngspice cases of its own at the typical, slow and fast corners.
+The plan was reviewed by reviewers who had only the specification, the plan and the
+locked limits, and who worked concrete cases through it and reported faults they could
+show. The first review, by reading and arithmetic, covered the whole plan (rows 1 to
+11). A second covered the first cut's own changes (the start kick, NB charging and the
+open-loop bench, rows A1 to A6). The plan's change to a class-C core was reviewed with
+short kit-model cases (rows 12 to 16). Our start scheme for that core was reviewed
+twice, each time by a reviewer who ran short ngspice cases of a stand-in core at the
+corners and crossings: first the tail on from bias_en with a damping switch (rows B1 to
+B6), then the one-sided start sink that replaced it (rows C1 to C6).
 
 The tables give each failing case, its severity, what we did and what covers it. A
 figure named in the last column comes from the run it names. Rows that say "pending"
@@ -27,10 +31,11 @@ Review of the plan
      - Bank budget inconsistent: 15 fF empty and 100 fF full puts code 31 at 14.48 GHz
        at fast, and a 120 fF bank makes the step 0.48%.
      - blocks range_low
-     - Budget re-derived per corner. The drawn bank is 29.8 fF empty and adds 82.4 fF
-       at code 31 (bank_ac deck, typical). The pair is larger than budgeted, so f_q
-       moved to 20.7 GHz.
-     - tune at every corner (pending at slow and fast)
+     - Budget re-derived per corner. The class-C core carries 175 fF of fixed load and
+       the bank adds 95.7 fF at code 31 (shipped model, typical), so f_q is 21.6 GHz.
+       Code 0 clears 15.6 GHz by 1.4% and code 31 clears 14.4 GHz by 1.0%, and the
+       step near 15 GHz is at most 0.40% (tune, schematic).
+     - tune at every corner
    * - 2
      - One-point fit that moves only C_fixed picks code 12 instead of 13 at slow.
      - can fail trimmed
@@ -41,22 +46,24 @@ Review of the plan
    * - 3
      - AC-coupled buffer bias recovers at 20.4 ns with 50 kohm and 100 fF.
      - can fail settle
-     - Bias resistors are 9 kohm with 150 fF coupling, near 1.5 ns.
-     - wake prints gate_bias_settle_ns
+     - Bias resistors are 9 kohm with 600 fF coupling, shorted to their bias by
+       switches while bias_hold is high (see 13).
+     - wake prints buffer_gate_recovery_ns
    * - 4
      - A 3 fF kick through a 100 ps edge seeds only microvolts, so settle depends on
        solver tolerances.
      - can fail settle
-     - Two AVDD inverters in swo_pair drive 8 fF into LP and LN in antiphase at
-       core_en. The seed is 6.1 mV 1 ns after core_en at typical (wake, schematic).
-     - wake prints seed_mv; the reltol comparison run is pending
+     - A one-sided start sink draws about 0.6 mA from LP until core_en, and a local
+       AVDD edge releases it. The seed 1 ns after core_en is 15, 89 and 41 mV at slow,
+       typical and fast (wake, schematic).
+     - wake prints seed_mv; make wake-reltol
    * - 5
      - IREF in sleep: a reference on AVDD adds 100 uA, and 50 uA alone charges NB in
        about 10 ns.
      - blocks powerdown or settle
-     - iref_source is a kit PMOS mirror on its own supply, swo_tail opens IREF in
-       sleep, and NB is boosted by charge sharing from a 150 fF capacitor held at AVDD
-       in sleep.
+     - iref_source is a bandgap voltage over a kit rppd resistor into a kit PMOS
+       mirror on its own supply, swo_tail opens IREF in sleep, and NB is boosted by
+       charge sharing from a 300 fF capacitor held at AVDD in sleep.
      - sleep at the fast corner; wake prints nb_settle_ns
    * - 6
      - Garbled trim readings of 13.0 and 16.5 GHz clip to an end code with no error.
@@ -67,8 +74,8 @@ Review of the plan
    * - 7
      - CPU time of about 255 long core transients exceeds the 30 minute aim.
      - blocks the CI aim
-     - Frequency benches run 13 ns at a 0.5 ps step. The stepped model bench is part
-       of the model work.
+     - Frequency benches run 14 ns at a 0.5 ps step and the wake 32 ns. The stepped
+       model bench is part of the model work.
      - CI wall time in the README
    * - 8
      - Benches on swo_core alone run 1.1% high and leave out the bias resistor noise.
@@ -80,12 +87,13 @@ Review of the plan
      - blocks ladder_q
      - The row is the ratio of the bare ladders at their own quarter wave. Loaded
        ratios are printed for information.
-     - ladder (1.462 bare, 1.335 at the reference load, 1.283 at code 31)
+     - ladder (1.462 bare, 1.210 at the reference load, 1.176 at code 31, sign-off
+       run at tt)
    * - 10
      - A voltage-limited core wastes the taper.
      - stretch taper_gain
-     - Open. The first-cut core is limited by the supply stack, not by its tail
-       (second review, fault 1).
+     - The class-C core is current-limited at typical and fast but still touches the
+       voltage limit at slow (0.90 V of swing at code 31 against about 1 V), see C2.
      - pnoise (pending)
    * - 11
      - Noise factor too low, flicker corner left out.
@@ -93,8 +101,67 @@ Review of the plan
      - fc is in the Leeson form of the model.
      - pnoise (pending)
 
-Review of the changes
----------------------
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The complementary stack leaves the tail in triode. With 20 um a side the loop
+       gain at code 31 is 0.51 at slow, 1.46 at typical and 2.08 at fast, and a slow
+       transient never starts.
+     - blocks startup at slow
+     - The pair grew to 32 um (NMOS) and 48 um (PMOS) a side with a 64-finger tail.
+       Loop gain at code 31 is 2.57 at typical (openloop, schematic). The slow corner
+       is not closed, and the larger pair raised C_fixed to 159 fF, which narrows the
+       tuning range.
+     - superseded by the class-C core (rows 12 to 16); openloop and wake at every
+       corner
+   * - A2
+     - Two pair copies on one tail carry half their closed-loop current each, so the
+       open-loop bench reads 18% low.
+     - can fail startup
+     - Two swo_tail copies in parallel feed the shared TAIL, each from its own
+       reference.
+     - openloop
+   * - A3
+     - On each line end the Cgd of the open pair returns to a stimulus node, so the
+       zero-phase point sits about 1.2% high.
+     - gap in tests
+     - Not fixed. The bench prints f_zero_ghz beside the tune bench's code-31
+       frequency (14.52 and 14.08 GHz at typical, sign-off run).
+     - openloop
+   * - A4
+     - NB is still low at core_en, and the tail gate charging from NB drops the tail
+       current when the kick lands.
+     - costs margin
+     - The tail gate gets its own charge-sharing boost at core_en, now 150 fF with a
+       PMOS dump.
+     - wake prints seed_mv and nb_settle_ns
+   * - A5
+     - The single-finger diode gives 6% sigma on the tail and buffer currents.
+     - costs margin
+     - The diode has two fingers. The slow wake on 8 seeds gives at least 491.5 mV
+       of swing (make wake-mismatch, schematic).
+     - make wake-mismatch
+   * - A6
+     - A kick cap on LP alone adds an asymmetric load.
+     - costs margin
+     - The kick is gone. The start sink on LP now carries the asymmetry (C1).
+     - openloop, tune
+
+Review of the core-bias change
+------------------------------
+
+The numbers in the first column are those of the plan's review. The fixes were made as
+the plan gives them, except where the last two sections changed them.
 
 .. list-table::
    :header-rows: 1
@@ -106,43 +173,178 @@ Review of the changes
      - Fix or reason for none
      - Covered by
    * - 12
-     - The complementary stack leaves the tail in triode. With 20 um a side the loop
-       gain at code 31 is 0.51 at slow, 1.46 at typical and 2.08 at fast, and a slow
-       transient never starts.
-     - blocks startup at slow
-     - The pair grew to 32 um (NMOS) and 48 um (PMOS) a side with a 64-finger tail.
-       Loop gain at code 31 is 2.57 at typical (openloop, schematic). The slow corner
-       is not closed, and the larger pair raised C_fixed to 159 fF, which narrows the
-       tuning range.
-     - openloop and wake at every corner (pending at slow)
+     - At core_en the line's common mode falls by about 0.35 V through Cc onto the NMOS
+       gates, which starves the tail until the seed dies.
+     - can fail settle, ready_after_settle
+     - Transmission gates short each Rb to VBN while bias_hold is high, and a stiff
+       copy of the VBN divider holds VBN. The common mode now falls during the bias
+       phase (B and C rows). Settle is 12.4 to 12.7 ns (wake, schematic).
+     - wake prints pair_gate_recovery_ns and seed_mv at every corner
    * - 13
-     - Two pair copies on one tail carry half their closed-loop current each, so the
-       open-loop bench reads 18% low.
-     - can fail startup
-     - Two swo_tail copies in parallel feed the shared TAIL, each from its own
-       reference.
-     - openloop
+     - Buffer figures contradict each other. 15 kohm and 1.5 ns leave a gain of 0.23.
+     - blocks swing as written
+     - 64 um followers, 600 fF coupling (twelve times the input, against four in the
+       plan), 9 kohm shorted by switches during bias_hold. The gain is 0.567 to 0.575
+       in the wake (aim 0.6, open), and the swing 516 to 559 mV.
+     - wake prints buffer_gain and swing_mv
    * - 14
-     - On each line end the Cgd of the open pair returns to a stimulus node, so the
-       zero-phase point sits about 1.2% high.
-     - gap in tests
-     - Not fixed. The bench prints f_zero_ghz beside the tune bench's code-31
-       frequency (13.24 and 12.94 GHz at typical before the f_q change).
-     - openloop
+     - Stale load table. The fixed load is larger than budgeted and range_high fails at
+       fast.
+     - blocks range_high
+     - The pair kept its first-cut size. f_q is 21.6 GHz and the bank 95.7 fF at code
+       31. The fixed load is 175 fF, within the 180 fF budget.
+     - tune at every corner; ladder prints the loaded Q ratio
    * - 15
-     - NB is still low at core_en, and the tail gate charging from NB drops the tail
-       current when the kick lands.
-     - costs margin
-     - The tail gate gets its own charge-sharing boost at core_en (75 fF held at
-       AVDD).
-     - wake prints seed_mv and nb_settle_ns
+     - The tail is short of 1 mA at slow (diode at 0.57 V, tail near 0.25 V), and a
+       reference that ignores the rppd corner hides another 10%.
+     - can fail startup, costs swing
+     - A cascode gated by VBN holds the diode's drain at the tail level, and
+       iref_source follows rppd. The tail carries 1.084 mA at slow (openloop).
+     - openloop prints tail_ma at every corner
    * - 16
-     - The single-finger diode gives 6% sigma on the tail and buffer currents.
+     - Sleep leakage with the gates above VSS is 1.49 uA at fast before the bias
+       network is counted.
+     - can fail powerdown
+     - Pair and follower gates sit at VSS in sleep through their bottom divider
+       resistors. AVDD draws 0.73 uA at fast (sleep, schematic).
+     - sleep at fast; make crossings at hot_low
+
+Review of the start scheme, first round
+---------------------------------------
+
+The first scheme switched the tail on at bias_en and damped the line with a switch
+across LP and LN until core_en.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - The damping switch's Vgs equals Vsg_p, so its on-resistance is 6 to 15 kohm um.
+       Sized by the 450 ohm um rule it lets the core oscillate in the bias phase at
+       every corner, and a width that damps everywhere (66 um) costs 18.5 fF and 2.3%
+       of frequency.
+     - can fail range_high
+     - The damping switch was dropped for the start sink (C rows).
+     - wake prints the bias phase; tune
+   * - B2
+     - The load budget sums to 182 fF before the new devices.
+     - blocks the range margin
+     - Re-centred on the simulated load (175 fF), see 14.
+     - tune
+   * - B3
+     - A one-cycle EN pulse could leave bias_hold high in sleep, with the stiff divider
+       drawing 1 mA.
+     - can fail powerdown
+     - bias_hold is its own flop, cleared by EN low and RSTN at the next edge. The RTL
+       bench checks it on every cycle, one-cycle pulses included.
+     - make seq-test
+   * - B4
+     - A stiff divider switched only at AVDD leaves its bottom resistor on VBN after
+       bias_hold, which drops VBN to 0.40 V at slow.
+     - would block every row
+     - Switched at both ends, with its ratio within 15 mV of the light divider's.
+     - wake at every corner
+   * - B5
+     - The VBN window closes at ss with bcs passives.
      - costs margin
-     - The diode has two fingers. A mismatch run of the wake bench is pending.
-     - pending
-   * - 17
-     - A kick cap on LP alone adds an asymmetric load.
+     - Divider ratio 0.775. ss_bcs is one of the crossings.
+     - make crossings
+   * - B6
+     - The reference-branch cascode is in triode at typical and fast, so the mirror
+       ratio grows by up to 12% with a 400 um tail.
      - costs margin
-     - The kick drives LP and LN in antiphase through matched 8 fF capacitors.
-     - openloop, tune
+     - With the 52 um tail the ratio is 26.7 at fast against 26 drawn (openloop).
+     - openloop prints tail_ma
+
+Review of the start scheme, second round
+----------------------------------------
+
+The second scheme keeps the tail off until core_en and draws a start current from LP
+alone during the bias phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The off sink puts about 18 fF on LP alone, not in the load budget.
+     - can fail range_high after extraction
+     - Counted in the shipped model and re-centred (175 fF fixed). The reviewer's
+       alternative, most of the sink at the shorted end of the line, would need a
+       third line port and a bias wire along the line, so it was not taken.
+     - tune; the range margins stay above 1%
+   * - C2
+     - At ss and 1.08 V the tail sits below its vdss knee, and the core is
+       voltage-limited (84% of (4/pi) I Rp at Rp 800 ohm).
+     - costs phase-noise margin
+     - Not fixed. The rows are met, and the phase-noise work will decide whether a
+       replica VBN is needed.
+     - openloop prints tail_vds_margin_v and pair_vds_margin_v
+   * - C3
+     - The bias phase's gain margin is thin at cold corners, and the tail node
+       charges through the NMOS pair in the bias phase.
+     - costs margin
+     - Left as is. The wake bench prints the seed and the crossings include
+       cold_high.
+     - make crossings
+   * - C4
+     - The 2 um pass gate for the sink's gate is weak at slow, so the seed falls.
+     - costs seed margin
+     - Its PMOS is 8 um, and an 8 um pull-down driven by a local AVDD edge stops the
+       sink at core_en.
+     - wake prints seed_mv
+   * - C5
+     - The sink adds 0.33 uA of sleep leakage at fast.
+     - costs powerdown margin
+     - Left as is. AVDD draws 0.73 uA at fast in all.
+     - sleep at fast
+   * - C6
+     - The stiff divider draws 0.75 to 1.13 mA, not 0.8 to 1.0 mA.
+     - budget text
+     - Taken as measured. It runs only while bias_hold is high.
+     - none needed
+
+Review items of the class-C work
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Item
+     - Result
+     - Run
+   * - Seed
+     - 15, 89 and 41 mV 1 ns after core_en at slow, typical and fast (at least 1 mV).
+     - wake, schematic, sign-off run
+   * - Gate recovery
+     - Not met. The pair's gate mean is back within 10 mV 7.1 to 9.1 ns after
+       bias_hold falls, the buffer's 0.4 to 6.6 ns (aim 1.5 ns). See the design notes.
+     - wake, schematic, after the wake bench was shortened
+   * - Reference at slow
+     - The tail carries 1.084 mA at slow from 45 uA.
+     - openloop, schematic, sign-off run
+   * - Leakage
+     - 0.73 uA on AVDD at fast. Item by item in the design notes.
+     - sleep, schematic
+   * - Buffer gain
+     - 0.572, 0.567 and 0.575 at slow, typical and fast (aim 0.6, open).
+     - wake, schematic, sign-off run
+   * - CI wall time
+     - In the README, from .ci/run's own print.
+     - .ci/run
+   * - Stale figures
+     - Row 9 now quotes 1.210 and 1.176 from the sign-off run.
+     - ladder
+

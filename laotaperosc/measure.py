@@ -200,3 +200,42 @@ def level_settle_time(time, value, start, tolerance, final_window=5e-9, smooth=0
     if grid[outside[-1]] + smooth >= time[-1] - final_window:
         raise MeasureError(f"level still outside +-{tolerance:g} V of {final:g} V in the final window")
     return float(grid[outside[-1]] + smooth - start)
+
+
+# CYCLE MEANS
+def cycle_means(time, value, reference):
+    """Mean of value over every full cycle of reference, between its rising zero crossings.
+
+    Returns (cycle_end, mean). A DC level riding under the oscillation is read without
+    the ripple that a sample at one phase would carry.
+    """
+    time, value, reference = _arrays(time, value, reference)
+    edges = crossings(time, reference, 0.0, "rise")
+    if edges.size < 2:
+        raise MeasureError("no full cycle of the reference")
+    means = np.array([average(time, value, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
+    return edges[1:], means
+
+
+def mean_settle_time(time, value, reference, start, tolerance, final_window=5e-9):
+    """Time after start from which the cycle mean of value stays within tolerance (volts)
+    of its average over the last final_window seconds.
+    """
+    if not tolerance > 0.0 or not final_window > 0.0:
+        raise MeasureError("tolerance and final window must be positive")
+    ends, means = cycle_means(time, value, reference)
+    final_start = time[-1] - final_window
+    if not start < final_start:
+        raise MeasureError(f"start {start:g} s leaves no final window in the trace")
+    final = average(time, value, final_start, time[-1])
+
+    keep = ends > start
+    if not np.any(ends[keep] >= final_start):
+        raise MeasureError(f"no full reference cycle in the final {final_window:g} s")
+    ends, means = ends[keep], means[keep]
+    outside = np.flatnonzero(np.abs(means - final) > tolerance)
+    if not outside.size:
+        return 0.0
+    if ends[outside[-1]] >= final_start:
+        raise MeasureError(f"cycle mean still outside +-{tolerance:g} V of {final:g} V in the final window")
+    return float(ends[outside[-1]] - start)

@@ -8,6 +8,7 @@ module swo_seq #(
   input  logic en,
   output logic bias_en,
   output logic core_en,
+  output logic bias_hold,
   output logic ready
 );
 
@@ -26,6 +27,14 @@ module swo_seq #(
       stage <= '0;
     else
       stage <= {stage[READY_CYCLES-1:0], 1'b1};
+
+  // bias_hold is a flop of its own, high from bias_en until one edge after core_en, so
+  // it never glitches when en falls and the whole chain clears at once.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      bias_hold <= 1'b0;
+    else
+      bias_hold <= en && !stage[CORE_CYCLES];
 
   assign bias_en = stage[0];
   assign core_en = stage[CORE_CYCLES];

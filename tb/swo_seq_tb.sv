@@ -10,11 +10,11 @@ module swo_seq_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic en = 1'b0;
-  logic bias_en, core_en, ready;
+  logic bias_en, core_en, bias_hold, ready;
 
   int cycle = 0;
-  int bias_rise, core_rise, ready_rise;
-  int bias_fall, core_fall, ready_fall;
+  int bias_rise, core_rise, hold_rise, ready_rise;
+  int bias_fall, core_fall, hold_fall, ready_fall;
   int run = 0;
   bit was_reset = 1'b0;
   int passed = 0, failed = 0, unknown_outputs = 0;
@@ -29,6 +29,7 @@ module swo_seq_tb;
     .en(en),
     .bias_en(bias_en),
     .core_en(core_en),
+    .bias_hold(bias_hold),
     .ready(ready)
   );
 
@@ -38,9 +39,11 @@ module swo_seq_tb;
   always @(posedge clk) cycle++;
   always @(posedge bias_en) bias_rise = cycle;
   always @(posedge core_en) core_rise = cycle;
+  always @(posedge bias_hold) hold_rise = cycle;
   always @(posedge ready) ready_rise = cycle;
   always @(negedge bias_en) bias_fall = cycle;
   always @(negedge core_en) core_fall = cycle;
+  always @(negedge bias_hold) hold_fall = cycle;
   always @(negedge ready) ready_fall = cycle;
 
   // REFERENCE MODEL
@@ -55,11 +58,12 @@ module swo_seq_tb;
   // are found by reduction XOR because Icarus 13 gives $isunknown of a concatenation as 1.
   always @(negedge clk)
     if (was_reset) begin
-      if ((^{bias_en, core_en, ready}) === 1'bx) unknown_outputs++;
-      check({bias_en, core_en, ready} ===
-               {run >= 1, run >= 1 + CORE_CYCLES, run >= 1 + READY_CYCLES},
-             $sformatf("outputs %b%b%b after %0d enabled edges",
-                       bias_en, core_en, ready, run));
+      if ((^{bias_en, core_en, bias_hold, ready}) === 1'bx) unknown_outputs++;
+      check({bias_en, core_en, bias_hold, ready} ===
+               {run >= 1, run >= 1 + CORE_CYCLES, run >= 1 && run <= 1 + CORE_CYCLES,
+                run >= 1 + READY_CYCLES},
+             $sformatf("outputs %b%b%b%b after %0d enabled edges",
+                       bias_en, core_en, bias_hold, ready, run));
     end
 
   task automatic check(input bit ok, input string what);
@@ -81,9 +85,11 @@ module swo_seq_tb;
   task automatic clear_marks;
     bias_rise = -1;
     core_rise = -1;
+    hold_rise = -1;
     ready_rise = -1;
     bias_fall = -1;
     core_fall = -1;
+    hold_fall = -1;
     ready_fall = -1;
   endtask
 
@@ -101,6 +107,9 @@ module swo_seq_tb;
     check(core_rise == edge_one + CORE_CYCLES,
            $sformatf("%s: core_en rose at edge %0d, not %0d", label, core_rise,
                      edge_one + CORE_CYCLES));
+    check(hold_rise == edge_one && hold_fall == edge_one + CORE_CYCLES + 1,
+           $sformatf("%s: bias_hold high from edge %0d to %0d, not %0d to %0d", label,
+                     hold_rise, hold_fall, edge_one, edge_one + CORE_CYCLES + 1));
     check(ready_rise == edge_one + READY_CYCLES,
            $sformatf("%s: ready rose at edge %0d, not %0d", label, ready_rise,
                      edge_one + READY_CYCLES));
@@ -123,7 +132,7 @@ module swo_seq_tb;
     // The first reset lands between edges to prove the asynchronous clear from X.
     #1.0 rst_n = 1'b0;
     #0.1;
-    check({bias_en, core_en, ready} === 3'b000, "reset did not clear the outputs");
+    check({bias_en, core_en, bias_hold, ready} === 4'b0000, "reset did not clear the outputs");
     after_edge(3);
     rst_n = 1'b1;
     after_edge(5);
@@ -149,7 +158,7 @@ module swo_seq_tb;
     en = 1'b0;
     after_edge(first + READY_CYCLES + 2);
     check(ready_rise == -1, "ready rose after en fell");
-    check({bias_en, core_en, ready} === 3'b000, "outputs not cleared by the early drop");
+    check({bias_en, core_en, bias_hold, ready} === 4'b0000, "outputs not cleared by the early drop");
     raise_en(first);
     check_rises(first, "after the early drop");
 
@@ -170,9 +179,9 @@ module swo_seq_tb;
     after_edge(first + 2);
     #(PERIOD / 4) rst_n = 1'b0;
     #0.1;
-    check({bias_en, core_en, ready} === 3'b000, "rst_n did not clear at once");
+    check({bias_en, core_en, bias_hold, ready} === 4'b0000, "rst_n did not clear at once");
     after_edge(cycle + 3);
-    check({bias_en, core_en, ready} === 3'b000, "outputs rose under reset");
+    check({bias_en, core_en, bias_hold, ready} === 4'b0000, "outputs rose under reset");
 
     // Releasing rst_n with en high wakes from the next edge, as a fresh en would.
     clear_marks();
@@ -184,11 +193,11 @@ module swo_seq_tb;
     rst_n = 1'b0;
     en = 1'b0;
     #0.1;
-    check({bias_en, core_en, ready} === 3'b000, "rst_n did not clear the awake outputs");
+    check({bias_en, core_en, bias_hold, ready} === 4'b0000, "rst_n did not clear the awake outputs");
     after_edge(cycle + 2);
     rst_n = 1'b1;
     after_edge(cycle + 3);
-    check({bias_en, core_en, ready} === 3'b000, "outputs rose with en low");
+    check({bias_en, core_en, bias_hold, ready} === 4'b0000, "outputs rose with en low");
     raise_en(first);
     check_rises(first, "wake after reset");
 

@@ -8,6 +8,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STEP = 0.5e-12
+sys.path.insert(0, str(ROOT))
+from laotaperosc import model, trim  # noqa: E402
+
+REFERENCE = trim.reference_code(model.ModelParams.load(ROOT / "laotaperosc/shipped_model.json"))
 
 
 def write_trace(path, time, *vectors):
@@ -32,18 +36,24 @@ def step(time, at, high=1.2):
     return np.where(time >= at, high, 0.0)
 
 
-def wake_trace(folder, amplitude=0.4, f=15e9, t_en=1e-9, t_core=9e-9, t_ready=21e-9, settle=14e-9):
+def wake_trace(folder, amplitude=0.4, f=15e9, t_en=1e-9, t_core=9e-9, t_ready=21e-9, settle=14e-9,
+               t_release=13e-9, gate_step=0.05, gate_tau=0.5e-9):
     time = np.arange(0.0, 40e-9, STEP)
     growth = np.clip((time - t_core) / (settle - t_core), 0.0, 1.0)
     envelope = amplitude * growth
     lo = envelope * np.sin(2 * np.pi * f * time)
     core = 2 * lo + 1e-3 * (time > t_core)
     nb = 0.5 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.5e-9))
-    gate = 0.9 + 0.0 * time
+    vbn = 0.8 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 1e-9))
+    # gates step down at the hold release and recover with gate_tau, under a ripple
+    recovery = np.where(time < t_release, 0.0, -gate_step * np.exp(-(time - t_release) / gate_tau))
+    pair_gate = 0.8 + recovery + 0.3 * np.sin(2 * np.pi * f * time)
+    buffer_gate = 0.6 + 2 * recovery + 0.1 * np.sin(2 * np.pi * f * time)
     iavdd = -np.where(time > t_core, 2e-3, 0.0)
     idvdd = -np.where(time > t_core, 0.1e-3, 0.0)
-    write_trace(folder / "wake.txt", time, step(time, t_en), step(time, t_ready), lo, core, nb, gate, iavdd,
-                idvdd, step(time, t_core))
+    hold = step(time, t_en) - step(time, t_release)
+    write_trace(folder / "wake.txt", time, step(time, t_en), step(time, t_ready), lo, core, nb, vbn, pair_gate,
+                buffer_gate, iavdd, idvdd, step(time, t_core), hold)
 
 
 def test_wake_known_answers(tmp_path):
@@ -60,6 +70,21 @@ def test_wake_known_answers(tmp_path):
     assert figures["power_mw"] == pytest.approx(1.2 * 2.0 + 1.0 * 0.1, rel=1e-3)
     # largest value 0.9 to 1.1 ns after core_en, on a ramp of 2 x 0.4 V over 5 ns
     assert figures["seed_mv"] == pytest.approx(2 * 0.4 * 1.1 / 5 * 1e3 + 1.0, rel=0.03)
+    assert figures["core_swing_mv"] == pytest.approx(800, rel=0.01)
+    assert figures["buffer_gain"] == pytest.approx(0.5, rel=0.01)
+    assert figures["hold_release_ns"] == pytest.approx(12.0, abs=0.01)
+    # 10 mV left of 50 mV after 0.5 ns ln 5, and of 100 mV after 0.5 ns ln 10
+    assert figures["pair_gate_recovery_ns"] == pytest.approx(0.5 * np.log(5), abs=0.07)
+    assert figures["buffer_gate_recovery_ns"] == pytest.approx(0.5 * np.log(10), abs=0.07)
+    # 10 mV left of 0.8 V after 1 ns ln 80, from bias_en at 1 ns and the start at 2 ns
+    assert figures["vbn_settle_ns"] == pytest.approx(1.0 + np.log(80), abs=0.25)
+
+
+def test_wake_slower_gate_recovers_later(tmp_path):
+    wake_trace(tmp_path, gate_tau=1e-9)
+    result, figures = run("wake.py", tmp_path, SIGNOFF_VDD="1.2", SIGNOFF_DVDD="1.2")
+    assert result.returncode == 0, result.stderr
+    assert figures["pair_gate_recovery_ns"] == pytest.approx(np.log(5), abs=0.07)
 
 
 def test_wake_late_ready_gives_negative_margin(tmp_path):
@@ -88,15 +113,16 @@ def tune_traces(folder, frequencies):
 
 
 def test_tune_known_answers(tmp_path):
-    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, 14: 15.0e9, 15: 14.95e9})
+    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, REFERENCE: 15.0e9, REFERENCE + 1: 14.95e9})
     result, figures = run("tune.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["f_code0_ghz"] == pytest.approx(15.8, rel=1e-4)
     assert figures["f_code31_ghz"] == pytest.approx(14.2, rel=1e-4)
+    assert figures["reference_code"] == REFERENCE
     assert figures["step_pct"] == pytest.approx(0.05 / 15.0 * 100, rel=0.02)
 
 
 def test_tune_missing_code_fails(tmp_path):
-    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, 14: 15.0e9})
+    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, REFERENCE: 15.0e9})
     result, figures = run("tune.py", tmp_path)
     assert result.returncode != 0

@@ -221,3 +221,55 @@ def test_mean_power_of_a_supply():
     ripple = 1.2 + 0.1 * np.sin(2 * np.pi * 15e9 * time)
     expected = -0.01 * (1.2 + 0.5 * 0.1 / 2)
     assert measure.mean_power(time, ripple, current, *window) == pytest.approx(expected, rel=1e-5)
+
+
+# CYCLE MEANS
+def biased_sine(step, tau, level=0.8, t0=4e-9, stop=20e-9, f=15e9, amplitude=0.3):
+    """A gate node: a large sine at f on a level that recovers by step from t0 with tau."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    offset = np.where(time < t0, level + step, level + step * np.exp(-(time - t0) / tau))
+    reference = np.sin(2 * np.pi * f * time)
+    return time, offset + amplitude * reference, reference
+
+
+def test_cycle_means_remove_the_ripple():
+    time, value, reference = biased_sine(0.0, 1e-9)
+    ends, means = measure.cycle_means(time, value, reference)
+    assert means == pytest.approx(np.full(means.size, 0.8), abs=2e-4)
+    assert np.diff(ends) == pytest.approx(np.full(ends.size - 1, PERIOD), rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_mean_settle_known_answer(step):
+    # 10 mV out of 100 mV is left tau ln(10) after t0, from either side
+    time, value, reference = biased_sine(step, 1e-9)
+    found = measure.mean_settle_time(time, value, reference, 3e-9, 0.01)
+    assert found == pytest.approx(1e-9 + 1e-9 * math.log(10), abs=PERIOD)
+
+
+def test_mean_settle_scales_with_tau():
+    fast = measure.mean_settle_time(*biased_sine(0.1, 0.5e-9), 4e-9, 0.01)
+    slow = measure.mean_settle_time(*biased_sine(0.1, 1e-9), 4e-9, 0.01)
+    assert slow == pytest.approx(2 * fast, abs=2 * PERIOD)
+
+
+def test_mean_settle_of_a_steady_level():
+    assert measure.mean_settle_time(*biased_sine(0.0, 1e-9), 3e-9, 0.01) == 0.0
+
+
+@pytest.mark.parametrize("change", ["nan", "flat_reference", "late_start", "zero_tolerance", "drifting"])
+def test_mean_settle_refuses(change):
+    time, value, reference = biased_sine(0.1, 1e-9)
+    start, tolerance = 3e-9, 0.01
+    if change == "nan":
+        value[500] = np.nan
+    elif change == "flat_reference":
+        reference = np.zeros_like(reference)
+    elif change == "late_start":
+        start = 16e-9
+    elif change == "zero_tolerance":
+        tolerance = 0.0
+    elif change == "drifting":
+        value = value + time * 1e7
+    with pytest.raises(measure.MeasureError):
+        measure.mean_settle_time(time, value, reference, start, tolerance)

@@ -9,43 +9,53 @@ line, a 5-bit capacitor bank trims the frequency, a source follower drives the m
 a small sequencer wakes the macro from one EN edge.
 
 ```
- IREF ->[swo_tail]--TAIL-->[swo_pair]==LP/LN==[swo_line, 90 deg tapered ladder]==short
-          ^    ^    NB        ^   ||
-          |    |     |    CORE_EN [swo_bank] <- CODE0..CODE4
-          |    |     |            ||
-          |    |     +------->[swo_buf] ==> LOP/LON -> mixer
- CLK, RSTN, EN ->[swo_seq]-> bias_en, core_en, READY
+ IREF ->[swo_tail]--TAIL, VBN, NS-->[swo_pair]==LP/LN==[swo_line, 90 deg tapered ladder]==short
+          ^  ^  ^   NB                    ||
+          |  |  |    |                [swo_bank] <- CODE0..CODE4
+          |  |  |    |                    ||
+          |  |  |    +--------------->[swo_buf] ==> LOP/LON -> mixer
+ CLK, RSTN, EN ->[swo_seq]-> bias_en, bias_hold, core_en, READY
 ```
 
-This is the first cut. Every block is in as schematic transistors, nothing is drawn yet,
-and the typical corner is closed. The slow corner does not start reliably yet, and the
-rows still open are listed in `signoff/pending`.
+The pair is a class-C core. Its PMOS half is cross-coupled at DC and sets the line's
+common mode. Its NMOS gates take the opposite line end through cap_cmim and sit on
+VBN through poly resistors, so the NMOS pair and the tail keep their headroom at the
+slow corner. During the bias phase a one-sided start sink pulls the line's common mode
+down, and releasing it at core_en seeds the oscillation.
+
+The core is closed at every corner on schematics. The drawing of the pair, tail and
+bank, the model with phase noise, the sequencer's sign-off benches and the datasheet
+are not done yet, and the rows still open are listed in `signoff/pending`.
 
 ## Results
 
-All figures come from `signoff run signoff/laotaperosc.toml` on schematics with
-estimated wire loads (no extracted layout yet), except the ladder Q, which is the ideal
-RLGC ladder. The model and trim figures use `laotaperosc/shipped_model.json`.
+Every figure below comes from the sign-off run of signoff/laotaperosc.toml on
+schematics with estimated wire loads (no layout is drawn yet), except the ladder Q,
+which is the ideal RLGC ladder, and the wake rows, which come from `signoff sim
+signoff/laotaperosc.toml wake` after the wake bench was shortened (the same deck
+otherwise). The trim figures use `laotaperosc/shipped_model.json`.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| range_high (code 0) | at least 15.6 GHz | 15.78 | 15.86 | 15.68 | tune |
-| range_low (code 31) | at most 14.4 GHz | 14.26 | 14.14 | 14.29 | tune |
-| trimmed | at most 0.5 % | 0.06 | 0.11 | 0.01 | trim |
-| trimmed_mismatch (8 samples) | at most 0.5 % | 0.11 worst | | | trim |
-| untrimmed | reported | 0.27 % | 0.11 % | 0.01 % | trim |
-| swing | at least 300 mV | 310 | not started | 411 | wake |
-| settle | at most 20 ns | 11.2 | not started | 9.6 | wake |
-| ready | at most 24 ns | 19.99 | | 19.99 | wake |
-| lo_typical, lo_corners | 14.4 to 15.6 GHz | 15.044 | not started | 15.000 | wake |
-| active_power | at most 14 mW | 2.40 | | | wake |
-| powerdown | at most 2 uA | | | 0.76 | sleep |
-| startup (code 31) | at least 2 | 2.57 | 0.86 | 3.27 | openloop |
+| range_high (code 0) | at least 15.6 GHz | 15.822 | 15.846 | 15.849 | tune |
+| range_low (code 31) | at most 14.4 GHz | 14.084 | 13.955 | 14.254 | tune |
+| trimmed | at most 0.5 % | 0.099 | 0.173 | 0.075 | trim |
+| trimmed_mismatch (8 samples at tt) | at most 0.5 % | 0.150 worst | | | trim |
+| untrimmed | reported | 0.65 % | 1.06 % | 0.07 % | trim |
+| swing | at least 300 mV | 555 | 517 | 559 | wake |
+| settle | at most 20 ns | 12.41 | 12.49 | 12.70 | wake |
+| ready | at most 24 ns | 19.98 | 19.98 | 19.99 | wake |
+| ready_after_settle | at least 0 ns | 7.57 | 7.48 | 7.28 | wake |
+| lo_typical, lo_corners | 14.4 to 15.6 GHz | 14.921 | 14.863 | 15.022 | wake |
+| active_power | at most 14 mW | 5.03 | | | wake |
+| powerdown | at most 2 uA | | | 0.73 | sleep |
+| startup (code 31) | at least 2 | 2.74 | 2.26 | 2.88 | openloop |
 | ladder_q | at least 1.3 | 1.46 | | | ladder |
 
-The loaded Q ratios, for information, are 1.24 at the reference code and 1.20 at code
-31 (ladder bench). Phase noise, model agreement and the sequencer's flow are not built
-yet.
+The loaded Q ratios, for information, are 1.210 at the reference code and 1.176 at code
+31 (ladder bench). The wake bench also prints the start seed 1 ns after core_en (89,
+15 and 41 mV at tt, slow and fast) and the buffer gain (0.567 to 0.575). Phase noise,
+model agreement and the sequencer's sign-off benches are not built yet.
 
 ## Use
 
@@ -57,8 +67,9 @@ which judges every row. Only its last line `SIGNOFF PASS` is signed off.
     make test     # installs pytest and runs the tests
 
 `make signoff` runs the whole sign-off, and `.ci/run` runs the build, the tests, the
-sign-off and prints the open rows. The CI wall time on 8 cores has not been recorded
-yet; the sign-off alone took about 20 minutes here.
+sign-off and prints the open rows. Longer runs stay outside CI: `make crossings`,
+`make wake-mismatch` and `make wake-reltol`, whose results are in
+doc/design_notes.md.
 
 ## Layout of the sources
 
@@ -70,4 +81,5 @@ yet; the sign-off alone took about 20 minutes here.
 | benches | ngspice decks and their measurement scripts |
 | laotaperosc | line math, measurements, frequency model and trim procedure |
 | scripts | generators (ladders, model, sequencer netlist) |
+| sweeps | configurations for the crossing, mismatch and reltol runs outside CI |
 | doc | design review and design notes |

@@ -18,19 +18,183 @@ Attempts at the startup row (loop gain at code 31, openloop bench, schematic):
 The larger pair raised the fixed load to 159 fF, so f_q moved from 18.15 GHz to
 20.7 GHz to keep 15.0 GHz near code 14. The slow corner is still short of gain.
 
+The DC-coupled stack cannot reach a loop gain of 2 at slow, so the pair now runs as a
+class-C core (next section).
+
+| attempt | change | tt | slow | fast |
+|---|---|---|---|---|
+| 3 | NMOS gates AC-coupled (220 fF, 10 kohm to VBN), 48-finger tail, first-cut reference | 2.05 | 1.53 | 2.39 |
+| 4 | reference that follows rppd (45 uA at slow), 52-finger tail | 2.68 | 2.30 | 2.81 |
+| 5 | final buffer, line at 21.6 GHz, larger bank (code 31 carries 270 fF) | 2.74 | 2.26 | 2.88 |
+
+Attempts 3 and 4 are openloop runs of scratch netlists, attempt 5 is the sign-off run.
+Attempt 3 was fed by the first-cut reference, which gave about 20 uA at slow, so its
+tail carried 0.47 mA. The row (at least 2) is met at every corner. The 2.3 we aimed
+for at slow is missed by 2%. A gate resistor of 15 or 20 kohm gave 2.267 and 2.271,
+so the loss is not in Rb.
+
+## Class-C core bias
+
+The NMOS gates take the opposite line end through 220 fF cap_cmim and sit on VBN
+through 10 kohm rppd. VBN is an rppd divider at 0.775 AVDD (0.837 V at slow, 1.029 V
+at fast), gated by bias_en. A cascode in the reference branch, gated by VBN and sized
+at the pair NMOS's current density, holds the mirror diode's drain near the tail node.
+At slow the diode's drain sits at 0.15 V and the tail carries 1.084 mA from 45 uA
+(24.1 times, against 26 drawn). The kit's vdss puts the tail 64 mV short of
+saturation there, but the diode sits at the same Vds, so the ratio holds. The pair
+has 90 mV of Vds above its vdss at slow.
+
+The core is voltage-limited at slow. The swing at code 31 is 0.90 V differential at
+slow and 0.97 V at typical (wake, schematic), against (4/pi) I Rp near 1 V. This costs
+phase noise at the worst corner more than any row here. A replica bias for VBN, which
+the review suggested, would let the tail node sit higher at slow.
+
+## Starting the core
+
+The line's common mode floats near AVDD in sleep and must come down to AVDD - Vsg_p,
+about 0.65 V lower, before the PMOS pair has any gain. About 1 pF of common-mode
+capacitance sits on LP and LN, most of it the coupling capacitors of the pair and the
+buffer while their gates are held. We met these failures in turn (scratch netlists,
+slow corner unless named):
+
+- Tail switched on at core_en, gates held by 2 um transmission gates, VBN from a
+  divider with a precharged reservoir. The switches and VBN sagged while the common
+  mode fell, the tail dropped into triode, and the fall took 4 ns. The kick's seed
+  decayed to 20 uV and the swing settled 11 ns after core_en.
+- The same with 20 um hold switches. VBN itself sagged from 0.83 V to 0.76 V and the
+  fall still took 3 ns, so we added a stiff copy of the VBN divider while bias_hold is
+  high.
+- The tail switched on at bias_en, with a 12 um NMOS across LP and LN to damp the line
+  until core_en. It ran at every corner, but the review showed that 12 um does not damp
+  the line at typical and fast (the bias phase grew from solver noise, 0.38 mV at
+  core_en) and that a switch that does damp costs 2.3% of frequency. Dropped.
+- A 4-finger share of the tail from bias_en moved the common mode too slowly (90 uA).
+- A one-sided start sink from LP, 16 mirror fingers, until core_en. The common mode was
+  still 0.15 V high at core_en and the seed fell to 0.7 mV. The NB and tail-gate boosts
+  dumped their charge through NMOS pass gates, which stop a Vth below AVDD (0.47 V at
+  slow against 0.63 V needed). PMOS dumps fixed that, and the swing then settled 2.5 ns
+  after core_en.
+- The final buffer's 600 fF coupling capacitors push the line 0.4 V above AVDD at
+  bias_en. The sink grew to 24 fingers (0.6 mA at typical).
+- In the whole macro the seed 1 ns after core_en was 0.36 mV at slow and 0.9 mV at fast
+  (wake, schematic), against 10 to 19 mV in a bench with 50 ps enables. The sequencer's
+  core_en edge takes about 200 ps at slow, so the sink let go slowly and hardly rang the
+  line. A local AVDD inverter pair now drives an 8 um pull-down on the sink's gate, and
+  the seed is 15 mV at slow, 89 mV at typical and 41 mV at fast.
+- At the hold release the stiff divider's 32 um switches kicked VBN up by 136 mV, and
+  the gates followed. With 12 um and 6 um switches and a 1.2 pF MOS capacitor on VBN
+  the kick went away, but the stiff divider's ratio then sat 48 mV below the light one
+  at slow. The final 20 um and 12 um switches keep the ratios within 15 mV and kick
+  VBN by about 40 mV.
+
+The start sink, the tail precharge and the common-mode fall were reviewed twice, and
+doc/design_review.rst lists what came back.
+
+## Gate recovery after bias_hold
+
+The gates' cycle mean should be back within 10 mV of its final level 1.5 ns after
+bias_hold falls. The wake bench gives 9.1 ns (pair) and 0.4 ns (buffer) at slow, 8.6
+and 6.5 ns at typical, and 7.1 and 6.6 ns at fast. While the hold transmission gates
+conduct under the growing swing they pull the gate mean about 50 to 80 mV below VBN,
+and after release it returns through Rb (Cc + Cg), near 3 ns, plus the VBN kick above.
+The three attempts on the VBN side are those in the last item of the previous section.
+The swing settles 12.4 to 12.7 ns after EN at every corner regardless, so no row
+depends on this, and it stays open in signoff/pending.
+
+## Buffer gain
+
+The first cut's follower lost more than half the core swing (0.30 V out for 0.77 V in).
+Attempts at a buffer gain of 0.6 (mixer swing over core swing):
+
+| attempt | change | gain |
+|---|---|---|
+| 1 | 32 um follower, 150 fF coupling, 9 kohm (first cut) | 0.36 at typical (wake) |
+| 2 | 96 um follower | line load above 60 fF a side, dropped (bench) |
+| 3 | 64 um follower at 1.45 mA, 600 fF coupling, 48-finger sinks | 0.572, 0.567, 0.575 at slow, typical, fast (wake) |
+
+The third buffer gives 0.63 at 0.45 V of line swing per side, but the core swings about
+0.97 V differential and the follower compresses on the downswing, where its output
+sits near 0.36 V. The swing at the mixer is 516 to 559 mV (limit 300 mV). The 0.6 aim
+stays open in signoff/pending with 0.567.
+
 ## NB charging and the tail gate
 
 With 50 uA alone, NB took about 5 ns to reach its level, and the kick at core_en
 landed on a starved tail, so the seed decayed before the core had gain. We added a
 150 fF capacitor held at AVDD in sleep and shared onto NB at bias_en, and a 75 fF one
 shared onto the tail gate at core_en. The seed 1 ns after core_en went from 0.7 mV to
-6.1 mV at typical (wake, schematic).
+6.1 mV at typical (wake, schematic, first cut). Both boosts are still there, now
+300 fF and 150 fF with PMOS dumps (see Starting the core).
 
-## Buffer gain
+## Line and range
 
-The follower lost more than half the core swing (0.30 V out for 0.77 V in). The
-coupling capacitors grew from 80 fF to 150 fF and the bias resistors went to 9 kohm.
-The swing at the mixer is 310 mV at typical, close to the 300 mV limit.
+The class-C pair, the final buffer and the start sink raised the fixed load from
+159 fF to 175 fF (shipped model, typical), and the code-0 frequency fell to 15.36 GHz
+with the line at 20.7 GHz. The small-signal model ran 0.57% above the tune bench at
+both ends, so we re-centred with that offset. f_q went to 21.6 GHz and the bank's unit
+capacitor from 2.15 um to 2.3 um (7.3 fF to 8.3 fF), which makes the full bank 95.7 fF
+(shipped model). The tune bench then gives:
+
+| corner | code 0 (GHz) | code 31 (GHz) | reference code 15 (GHz) | step near 15 GHz |
+|---|---|---|---|---|
+| tt | 15.822 | 14.084 | 14.902 | 0.370% |
+| slow | 15.846 | 13.955 | 14.841 | 0.396% |
+| fast | 15.849 | 14.254 | 15.011 | 0.340% |
+
+Code 0 clears 15.6 GHz by 1.4% and code 31 clears 14.4 GHz by 1.0% (sign-off run,
+schematic). The reference code is 15 rather than near 13. Moving it to 13 would take f_q
+up by about 0.4%, which would leave code 31 at fast with about 0.6% of margin.
+
+## Runs outside CI
+
+### Crossings
+
+`make crossings` runs openloop, tune and sleep at four crossings, and the wake at the
+first two (sweeps/crossings.toml, schematic):
+
+| crossing | loop gain | code 0 (GHz) | code 31 (GHz) | sleep (uA) | wake |
+|---|---|---|---|---|---|
+| cold_high (ss, 1.32 V, 0 C, wcs) | 2.82 | 15.829 | 13.919 | 0.001 | swing 556 mV, settle 13.91 ns, seed 278 mV |
+| hot_low (ff, 1.08 V, 85 C, bcs) | 2.55 | 15.821 | 14.262 | 0.626 | swing 509 mV, settle 12.69 ns, seed 21 mV |
+| ff_wcs (ff MOS, wcs passives, 1.2 V, 27 C) | 2.56 | 15.702 | 13.832 | 0.075 | not run |
+| ss_bcs (ss MOS, bcs passives, 1.2 V, 27 C) | 2.92 | 15.951 | 14.350 | 0.002 | not run |
+
+Every row holds at every crossing, so none was added to CI. Two range margins are under
+the 0.8% we aimed for: code 0 at ff_wcs clears 15.6 GHz by 0.65% and code 31 at ss_bcs
+clears 14.4 GHz by 0.35%. The drawn core's wiring will lower both frequencies, which
+takes from the first margin and adds to the second. The tail's Vds sits at its vdss
+knee at hot_low (-0.3 mV) and ss_bcs (-13 mV), as the review predicted (C2), and the
+tail current there follows IREF (1.408 mA and 1.369 mA).
+
+The first run of this target stopped after cold_high, because the sleep bench's 1.2 nA
+there looked to the sign-off like a figure without its unit prefix, and the loop's
+exit was hidden behind a pipe. The sleep bench now declares its figure as printed, and
+the target runs every crossing before it fails.
+
+### Reltol
+
+`make wake-reltol` runs the slow wake with reltol 1e-4 and 1e-3. Settle is 12.491 ns in
+both, and the seed moves from 14.925 to 14.946 mV, because the 0.5 ps step bound, not
+reltol, sets the step.
+
+### Mismatch
+
+`make wake-mismatch` runs the wake at slow on 8 fixed seeds (sweeps/mismatch.toml,
+schematic). The worst swing is 491.5 mV (sample 3, limit 300 mV) and the latest settle
+12.51 ns (sample 7, limit 20 ns). The buffer gain spans 0.556 to 0.582, the seed 12.4
+to 17.3 mV and the mixer swing has a sigma of 15.1 mV.
+
+### Sleep current by block
+
+A copy of the sign-off run's sleep deck with a 0 V source in each block's AVDD gives:
+
+| block | fast (uA) | hot_low (uA) |
+|---|---|---|
+| swo_pair (PMOS pair, start sink) | 0.312 | 0.279 |
+| swo_tail (mirror, dividers, boosts) | 0.183 | 0.150 |
+| swo_bank | 0.037 | 0.020 |
+| swo_buf | 0.198 | 0.178 |
+| total | 0.730 | 0.626 |
 
 ## Open-loop bench bias
 
