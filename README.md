@@ -69,7 +69,8 @@ which judges every row. Only its last line `SIGNOFF PASS` is signed off.
 `make signoff` runs the whole sign-off, and `.ci/run` runs the build, the tests, the
 sign-off and prints the open rows. Longer runs stay outside CI: `make crossings`,
 `make wake-mismatch` and `make wake-reltol`, whose results are in
-doc/design_notes.md.
+doc/design_notes.md. `.ci/run` took 1154 s on a clean clone with an empty HOME on 8 cores, which
+were shared with other work at the time (its own print).
 
 ## Layout of the sources
 
