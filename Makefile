@@ -7,7 +7,7 @@ CELLS := swo_pair swo_tail swo_bank swo_buf
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 .PHONY: all cells deps test wake signoff clean
-all: cells seq ladders
+all: cells seq ladders layout
 
 # XSCHEM NETLISTS
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
@@ -32,8 +32,10 @@ test: deps all
 wake: all
 	signoff sim signoff/laotaperosc.toml wake --corner tt
 
+SIGNOFF_CONFIGS := signoff/laotaperosc.toml signoff/swo_pair.toml signoff/swo_tail.toml signoff/swo_bank.toml
+
 signoff: all
-	signoff run signoff/laotaperosc.toml
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,4 @@
 swo_bank differential capacitance, Q and AVDD leakage
-.param vdd=1.2
 
 * CODE BITS
 .param code=0

@@ -3,7 +3,7 @@
 .include ../spice/swo_line_uniform.spice
 
 * Core load at the reference code and at code 31, from the shipped model.
-.param c_reference=221.1f c_full=270.5f
+.param c_reference=306.5f c_full=366.3f
 
 * BARE LADDERS
 xtaper t_p t_n swo_line

@@ -23,7 +23,8 @@ xpa LP drive_n TAIL VBN hold NS AVDD 0 swo_pair
 xpb drive_p LN TAIL VBN hold NS AVDD 0 swo_pair
 * Two tails in parallel give each pair device its closed-loop current and keep the
 * tail noise common to both line ends.
-xtail IREF TAIL NB VBN NS bias_en hold core_en AVDD 0 swo_tail
+xtail IREF TAIL_A NB VBN NS bias_en hold core_en AVDD 0 swo_tail
+vsense_tail TAIL TAIL_A 0
 xtail_b IREF_B TAIL NB_B VBN NS_B bias_en hold core_en AVDD 0 swo_tail
 xbank LP LN code code code code code AVDD 0 swo_bank
 xline LP LN swo_line
@@ -40,6 +41,17 @@ cstim_n drive_n stim_n 1
 vstim_p stim_p 0 dc 0 ac 0.5
 vstim_n stim_n 0 dc 0 ac 0.5 180
 
+* HEADROOM REPLICAS
+* The drawn cells come in extracted, so their devices are not reachable by name. A copy
+* of the tail device and of one NMOS pair device sits at the same terminal voltages,
+* held by unity-gain sources, and gives Vdsat. Their gates take NB and VBN, which reach
+* the real gates at DC through the core_en switch and the gate resistor.
+etail_d rep_tail_d 0 TAIL 0 1
+xrep_tail rep_tail_d NB 0 0 sg13_lv_nmos w=52u l=0.3u ng=52
+epair_d rep_pair_d 0 LP 0 1
+epair_s rep_pair_s 0 TAIL 0 1
+xrep_pair rep_pair_d VBN rep_pair_s 0 sg13_lv_nmos w=32u l=0.13u ng=16
+
 * BUFFER AND MIXER AS IN swo_lo
 xbuf LP LN LOP LON NB hold bias_en AVDD 0 swo_buf
 xwop LOP 0 cparasitic c=5f
@@ -52,13 +64,15 @@ op
 
 * HEADROOM AT THE OPERATING POINT
 * Figures of the operating point are printed before the .ac plot replaces it.
-let tail_ma = @n.xtail.xmt.nsg13_lv_nmos[ids] * 1e3
-let tail_margin = v(TAIL) - @n.xtail.xmt.nsg13_lv_nmos[vdss]
-let pair_margin = v(LP) - v(TAIL) - @n.xpa.xmn1.nsg13_lv_nmos[vdss]
+let tail_ma = i(vsense_tail) * 1e3
+let tail_replica_ma = @n.xrep_tail.nsg13_lv_nmos[ids] * 1e3
+let tail_margin = v(TAIL) - @n.xrep_tail.nsg13_lv_nmos[vdss]
+let pair_margin = v(LP) - v(TAIL) - @n.xrep_pair.nsg13_lv_nmos[vdss]
 let vbn = v(VBN)
 let tail_v = v(TAIL)
 let line_cm = v(LP)
 echo "tail_ma = $&tail_ma"
+echo "tail_replica_ma = $&tail_replica_ma"
 echo "vbn_v = $&vbn"
 echo "tail_v = $&tail_v"
 echo "line_cm_v = $&line_cm"

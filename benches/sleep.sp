@@ -4,7 +4,7 @@
 .include ../spice/mixer_load.spice
 .include ../spice/iref_source.spice
 
-.param refcode=15
+.param refcode=14
 
 * SUPPLIES
 vavdd AVDD 0 {vdd}

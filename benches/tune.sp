@@ -28,13 +28,13 @@ vb4 b4 0 {vdd*(floor(code/16)%2)}
 xlo LOP LON IREF bias_en hold core_en b0 b1 b2 b3 b4 AVDD 0 swo_lo
 xmix LOP LON 0 mixer_load
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(LOP) v(LON)
 
-* The reference code 15 and code 16 bracket 15 GHz at typical.
+* The reference code 14 and code 15 bracket 15 GHz at typical.
 .control
 set num_threads=1
-foreach c 0 31 15 16
+foreach c 0 31 14 15
   alterparam code=$c
   reset
   tran 0.5p 14n 0 0.5p

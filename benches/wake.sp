@@ -4,7 +4,7 @@
 .include ../spice/mixer_load.spice
 .include ../spice/iref_source.spice
 
-.param refcode=15
+.param refcode=14
 
 * SUPPLIES
 vavdd AVDD 0 {vdd}
@@ -42,7 +42,7 @@ xref IREF VREF 0 iref_source
 xmix LOP LON 0 mixer_load
 cready READY 0 5f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .save v(EN) v(READY) v(LOP) v(LON) v(xdut.xlo.lp) v(xdut.xlo.ln) v(xdut.xlo.nb) v(xdut.xlo.xcore.vbn) v(xdut.xlo.xcore.xpair.gp) v(xdut.xlo.xbuf.gp) i(vavdd) i(vdvdd) v(xdut.core_en) v(xdut.bias_hold)
 
 .control

@@ -9,7 +9,11 @@ open-loop bench, rows A1 to A6). The plan's change to a class-C core was reviewe
 short kit-model cases (rows 12 to 16). Our start scheme for that core was reviewed
 twice, each time by a reviewer who ran short ngspice cases of a stand-in core at the
 corners and crossings: first the tail on from bias_en with a damping switch (rows B1 to
-B6), then the one-sided start sink that replaced it (rows C1 to C6).
+B6), then the one-sided start sink that replaced it (rows C1 to C6). Drawing the core
+changed the plan's load budget, f_q and bank, and that change was reviewed with the
+specification and the changed plan alone, by arithmetic on the ladder and short
+kit-model cases (rows D1 to D6). That review ran while the sign-off run of the changed
+core was under way.
 
 The tables give each failing case, its severity, what we did and what covers it. A
 figure named in the last column comes from the run it names. Rows that say "pending"
@@ -31,10 +35,11 @@ Review of the plan
      - Bank budget inconsistent: 15 fF empty and 100 fF full puts code 31 at 14.48 GHz
        at fast, and a 120 fF bank makes the step 0.48%.
      - blocks range_low
-     - Budget re-derived per corner. The class-C core carries 175 fF of fixed load and
-       the bank adds 95.7 fF at code 31 (shipped model, typical), so f_q is 21.6 GHz.
-       Code 0 clears 15.6 GHz by 1.4% and code 31 clears 14.4 GHz by 1.0%, and the
-       step near 15 GHz is at most 0.40% (tune, schematic).
+     - Budget re-derived per corner. The drawn core carries 257 fF of fixed load and
+       the bank adds 109 fF at code 31 (shipped model, extracted, typical), so f_q is
+       24.93 GHz. Code 0 clears 15.6 GHz by 0.55% at slow and code 31 clears 14.4 GHz
+       by 0.54% at fast, and the step near 15 GHz is at most 0.41% (tune, extracted,
+       sign-off run).
      - tune at every corner
    * - 2
      - One-point fit that moves only C_fixed picks code 12 instead of 13 at slow.
@@ -54,8 +59,8 @@ Review of the plan
        solver tolerances.
      - can fail settle
      - A one-sided start sink draws about 0.6 mA from LP until core_en, and a local
-       AVDD edge releases it. The seed 1 ns after core_en is 15, 89 and 41 mV at slow,
-       typical and fast (wake, schematic).
+       AVDD edge releases it. The seed 1 ns after core_en is 2.2, 26.9 and 18.0 mV at
+       slow, typical and fast (wake, extracted, sign-off run).
      - wake prints seed_mv; make wake-reltol
    * - 5
      - IREF in sleep: a reference on AVDD adds 100 uA, and 50 uA alone charges NB in
@@ -87,8 +92,8 @@ Review of the plan
      - blocks ladder_q
      - The row is the ratio of the bare ladders at their own quarter wave. Loaded
        ratios are printed for information.
-     - ladder (1.462 bare, 1.210 at the reference load, 1.176 at code 31, sign-off
-       run at tt)
+     - ladder (1.462 bare, 1.131 at the reference load, 1.102 at code 31, with the
+       extracted loads, sign-off run at tt)
    * - 10
      - A voltage-limited core wastes the taper.
      - stretch taper_gain
@@ -136,7 +141,7 @@ Review of the first cut
        zero-phase point sits about 1.2% high.
      - gap in tests
      - Not fixed. The bench prints f_zero_ghz beside the tune bench's code-31
-       frequency (14.52 and 14.08 GHz at typical, sign-off run).
+       frequency (14.43 and 14.06 GHz at typical, extracted, sign-off run).
      - openloop
    * - A4
      - NB is still low at core_en, and the tail gate charging from NB drops the tail
@@ -178,21 +183,24 @@ the plan gives them, except where the last two sections changed them.
      - can fail settle, ready_after_settle
      - Transmission gates short each Rb to VBN while bias_hold is high, and a stiff
        copy of the VBN divider holds VBN. The common mode now falls during the bias
-       phase (B and C rows). Settle is 12.4 to 12.7 ns (wake, schematic).
+       phase (B and C rows). Settle is 12.5 to 13.1 ns (wake, extracted, sign-off
+       run).
      - wake prints pair_gate_recovery_ns and seed_mv at every corner
    * - 13
      - Buffer figures contradict each other. 15 kohm and 1.5 ns leave a gain of 0.23.
      - blocks swing as written
      - 64 um followers, 600 fF coupling (twelve times the input, against four in the
        plan), 9 kohm shorted by switches during bias_hold. The gain is 0.567 to 0.575
-       in the wake (aim 0.6, open), and the swing 516 to 559 mV.
+       in the wake (aim 0.6, open), and the swing 506 to 544 mV (extracted, sign-off
+       run).
      - wake prints buffer_gain and swing_mv
    * - 14
      - Stale load table. The fixed load is larger than budgeted and range_high fails at
        fast.
      - blocks range_high
-     - The pair kept its first-cut size. f_q is 21.6 GHz and the bank 95.7 fF at code
-       31. The fixed load is 175 fF, within the 180 fF budget.
+     - The pair kept its first-cut size. On the schematic the fixed load was 175 fF,
+       within the 180 fF budget. Drawn, it is 257 fF (D rows), f_q is 24.93 GHz and
+       the bank adds 109 fF at code 31.
      - tune at every corner; ladder prints the loaded Q ratio
    * - 15
      - The tail is short of 1 mA at slow (diode at 0.57 V, tail near 0.25 V), and a
@@ -206,7 +214,8 @@ the plan gives them, except where the last two sections changed them.
        network is counted.
      - can fail powerdown
      - Pair and follower gates sit at VSS in sleep through their bottom divider
-       resistors. AVDD draws 0.73 uA at fast (sleep, schematic).
+       resistors. AVDD draws 0.73 uA at fast on the schematic and 0.77 uA extracted
+       (sleep, sign-off run).
      - sleep at fast; make crossings at hot_low
 
 Review of the start scheme, first round
@@ -315,6 +324,68 @@ alone during the bias phase.
      - Taken as measured. It runs only while bias_hold is high.
      - none needed
 
+Review of the drawn core's budgets
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - A unit drawn as cap, switch, cap has no DC path on its side nodes. Gate
+       leakage lifts them to 1.10 V at tt, and an on unit then adds 2.3 fF instead of
+       6 fF.
+     - would block range_low and trimmed
+     - The changed plan's text left out the bias, which the cell has always had: rhigh
+       24 kohm from each side node to the bit's complement, so an on unit's side nodes
+       sit at VSS. Every bit adds its share at every corner (bit 0 is 3.11, 3.56 and
+       4.00 fF at fast, typical and slow).
+     - bank_ac prints every bit at every corner (swo_bank.toml)
+   * - D2
+     - At 54 degrees the taper hardly beats a uniform line. The loaded Q ratio is
+       1.13 at the reference code and 1.10 at code 31 against configuration 3, and
+       near 1.04 against the best uniform line at that angle.
+     - stretch taper_gain out of reach, no binding row
+     - Not fixed in this part. The fixed load comes from the drawn pair and bank, and
+       only a smaller load brings the line back towards 65 degrees. The phase-noise
+       work compares against the best uniform ladder at the same core.
+     - ladder prints the loaded ratios; pnoise (pending)
+   * - D3
+     - The buffer's gain stays below 0.6 at slow at any current in the budget (0.58 to
+       0.60 with a coupling divider of 0.8), and the core swing at code 31 at slow
+       comes to about 0.49 V, which leaves 0.29 V at the mixer.
+     - costs swing margin
+     - Taken as measured. At the reference code the core swings 879 mV and the mixer
+       506 mV at slow (gain 0.575), against 300 mV. The swing row is judged at the
+       reference code, and the buffer gain stays open (three attempts).
+     - wake prints buffer_gain, core_swing_mv and swing_mv
+   * - D4
+     - The one-factor fit misses by about 0.1% at slow and fast, not 0.05%, which
+       leaves about 0.02% of the trim budget.
+     - costs margin on trimmed
+     - Taken as measured. The worst trimmed error is 0.16% (mismatch sample at tt)
+       and 0.11% at fast, against 0.5% (trim, extracted, sign-off run).
+     - trim at every corner and 8 samples; tests/test_trim.py
+   * - D5
+     - The range is off centre. Code 0 at slow was estimated at 0.45% above 15.6 GHz.
+     - costs margin on range_high
+     - The tune bench gives 0.55% at slow and 0.54% for code 31 at fast. Raising f_q
+       by 0.4%, as suggested, would leave code 31 at fast with about 0.15%, so f_q
+       stays.
+     - tune at every corner
+   * - D6
+     - The longest runs need more steps than the plan counts, 6 to 9 minutes a corner
+       for the wake on a reduced core.
+     - costs the CI aim
+     - The extracted wake takes about 30 minutes a corner and the tune bench about
+       35, and every corner runs as its own job. CI's wall time is in the README.
+     - .ci/run's own print
+
 Review items of the class-C work
 --------------------------------
 
@@ -326,25 +397,28 @@ Review items of the class-C work
      - Result
      - Run
    * - Seed
-     - 15, 89 and 41 mV 1 ns after core_en at slow, typical and fast (at least 1 mV).
-     - wake, schematic, sign-off run
+     - 2.2, 26.9 and 18.0 mV 1 ns after core_en at slow, typical and fast (at least
+       1 mV). The schematic gave 15, 89 and 41 mV.
+     - wake, extracted, sign-off run
    * - Gate recovery
-     - Not met. The pair's gate mean is back within 10 mV 7.1 to 9.1 ns after
-       bias_hold falls, the buffer's 0.4 to 6.6 ns (aim 1.5 ns). See the design notes.
-     - wake, schematic, after the wake bench was shortened
+     - Not met. The pair's gate mean is back within 10 mV 7.4 to 11.4 ns after
+       bias_hold falls, the buffer's 7.3 to 11.2 ns (aim 1.5 ns). See the design notes.
+     - wake, extracted, sign-off run
    * - Reference at slow
      - The tail carries 1.084 mA at slow from 45 uA.
-     - openloop, schematic, sign-off run
+     - openloop, extracted, sign-off run
    * - Leakage
-     - 0.73 uA on AVDD at fast. Item by item in the design notes.
-     - sleep, schematic
+     - 0.77 uA on AVDD at fast (0.73 uA on the schematic). Item by item, schematic,
+       in the design notes.
+     - sleep, extracted, sign-off run
    * - Buffer gain
-     - 0.572, 0.567 and 0.575 at slow, typical and fast (aim 0.6, open).
-     - wake, schematic, sign-off run
+     - 0.575, 0.567 and 0.570 at slow, typical and fast (aim 0.6, open).
+     - wake, extracted, sign-off run
    * - CI wall time
      - In the README, from .ci/run's own print.
      - .ci/run
    * - Stale figures
-     - Row 9 now quotes 1.210 and 1.176 from the sign-off run.
-     - ladder
+     - Row 9 now quotes 1.131 and 1.102, and rows 1, 14, 16 and A3 the extracted
+       core, from the sign-off run.
+     - ladder, tune, sleep, openloop
 

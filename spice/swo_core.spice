@@ -8,10 +8,8 @@ xbank LP LN B0 B1 B2 B3 B4 AVDD VSS swo_bank
 xline LP LN swo_line
 
 * WIRE LOADS
-* Feed from the pair to the line and bank, about 40 um of Metal5 a side.
+* The feed from the pair to the line, about 40 um of TopMetal1 a side, lies outside the
+* drawn cells. The wires inside the pair, tail and bank come with their extraction.
 xwlp LP VSS cparasitic c=15f
 xwln LN VSS cparasitic c=15f
-xwtail TAIL VSS cparasitic c=5f
-xwnb NB VSS cparasitic c=10f
-xwvbn VBN VSS cparasitic c=10f
 .ends swo_core

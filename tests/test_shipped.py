@@ -10,7 +10,9 @@ from laotaperosc import model, trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SHIPPED = ROOT / "laotaperosc/shipped_model.json"
-CELLS = [ROOT / "build/cells" / f"{name}.spice" for name in ("swo_pair", "swo_tail", "swo_bank", "swo_buf")]
+# The drawn cells enter as their extraction, the buffer as its schematic.
+CELLS = [ROOT / "build/extracted" / f"{name}.spice" for name in ("swo_pair", "swo_tail", "swo_bank")] + [
+    ROOT / "build/cells/swo_buf.spice"]
 
 
 def deck_param(deck, name):
@@ -51,7 +53,7 @@ def test_reference_code_is_near_target(shipped):
 
 
 def test_shipped_model_is_not_stale(tmp_path):
-    subprocess.run(["make", "cells"], cwd=ROOT, check=True, capture_output=True)
+    subprocess.run(["make", "cells", "extracted"], cwd=ROOT, check=True, capture_output=True)
     fresh = tmp_path / "model.json"
     subprocess.run([sys.executable, "scripts/make_model.py", "--cells", *map(str, CELLS), "-o", str(fresh)],
                    cwd=ROOT, check=True, capture_output=True, text=True)

@@ -1,0 +1,39 @@
+# DRAWN CELLS
+# Magic writes the GDS of swo_pair, swo_tail and swo_bank; the resistor layers it
+# leaves out are added after. The GDS is never committed.
+LAYOUT_CELLS := swo_pair swo_tail swo_bank
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+# KLayout's Python module, as the machine's EDA Python carries it
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/swo_cells.tcl scripts/gds_fix.py
+	@mkdir -p $(BUILD)/layout
+	LAYOUT_OUT=$(abspath $(BUILD)/layout) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/swo_cells.tcl > $(BUILD)/layout/magic.log 2>&1
+	for gds in $(LAYOUT_GDS); do $(PYTHON_EXE) scripts/gds_fix.py $$gds || exit 1; done
+
+# Pictures for the docs, from the built GDS.
+layout-png: $(LAYOUT_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $^ -o doc/img
+
+# EXTRACTED NETLISTS
+# The same extraction that the sign-off simulates, for the frequency model.
+EXTRACTED := $(LAYOUT_CELLS:%=$(BUILD)/extracted/%.spice)
+MODEL_CELLS := $(EXTRACTED) $(BUILD)/cells/swo_buf.spice
+
+.PHONY: extracted model
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED) &: $(LAYOUT_GDS) $(LAYOUT_CELLS:%=$(BUILD)/cells/%.spice)
+	signoff extract signoff/laotaperosc.toml $(LAYOUT_CELLS) > $(BUILD)/layout/extract.log 2>&1 \
+	    || { cat $(BUILD)/layout/extract.log; exit 1; }
+
+# Regenerates the shipped typical model, which is committed.
+model: $(MODEL_CELLS)
+	$(PYTHON) scripts/make_model.py --cells $(MODEL_CELLS) -o laotaperosc/shipped_model.json

@@ -23,64 +23,80 @@ VBN through poly resistors, so the NMOS pair and the tail keep their headroom at
 slow corner. During the bias phase a one-sided start sink pulls the line's common mode
 down, and releasing it at core_en seeds the oscillation.
 
-The core is closed at every corner on schematics. The drawing of the pair, tail and
-bank, the model with phase noise, the sequencer's sign-off benches and the datasheet
-are not done yet, and the rows still open are listed in `signoff/pending`.
+The pair, tail and bank are drawn (layout/swo_cells.tcl), and every row of the macro is
+judged on their extracted netlists with the buffer and the sequencer as schematics. The
+model with phase noise, the sequencer's sign-off benches and the datasheet are not done
+yet, and the rows still open are listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff/laotaperosc.toml on
-schematics with estimated wire loads (no layout is drawn yet), except the ladder Q,
-which is the ideal RLGC ladder, and the wake rows, which come from `signoff sim
-signoff/laotaperosc.toml wake` after the wake bench was shortened (the same deck
-otherwise). The trim figures use `laotaperosc/shipped_model.json`.
+Every figure below comes from the sign-off run of signoff/laotaperosc.toml on the
+extracted pair, tail and bank (capacitance only) with the buffer and sequencer as
+schematics, except the ladder Q, which is the ideal RLGC ladder. The trim figures use
+`laotaperosc/shipped_model.json`, made from the same extraction at typical.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| range_high (code 0) | at least 15.6 GHz | 15.822 | 15.846 | 15.849 | tune |
-| range_low (code 31) | at most 14.4 GHz | 14.084 | 13.955 | 14.254 | tune |
-| trimmed | at most 0.5 % | 0.099 | 0.173 | 0.075 | trim |
-| trimmed_mismatch (8 samples at tt) | at most 0.5 % | 0.150 worst | | | trim |
-| untrimmed | reported | 0.65 % | 1.06 % | 0.07 % | trim |
-| swing | at least 300 mV | 555 | 517 | 559 | wake |
-| settle | at most 20 ns | 12.41 | 12.49 | 12.70 | wake |
+| range_high (code 0) | at least 15.6 GHz | 15.765 | 15.685 | 15.882 | tune |
+| range_low (code 31) | at most 14.4 GHz | 14.057 | 13.817 | 14.322 | tune |
+| trimmed | at most 0.5 % | 0.143 | 0.026 | 0.107 | trim |
+| trimmed_mismatch (8 samples at tt) | at most 0.5 % | 0.160 worst | | | trim |
+| untrimmed | reported | 0.52 % | 1.64 % | 0.79 % | trim |
+| swing | at least 300 mV | 539 | 506 | 544 | wake |
+| settle | at most 20 ns | 12.51 | 12.71 | 13.12 | wake |
 | ready | at most 24 ns | 19.98 | 19.98 | 19.99 | wake |
-| ready_after_settle | at least 0 ns | 7.57 | 7.48 | 7.28 | wake |
-| lo_typical, lo_corners | 14.4 to 15.6 GHz | 14.921 | 14.863 | 15.022 | wake |
-| active_power | at most 14 mW | 5.03 | | | wake |
-| powerdown | at most 2 uA | | | 0.73 | sleep |
-| startup (code 31) | at least 2 | 2.74 | 2.26 | 2.88 | openloop |
+| ready_after_settle | at least 0 ns | 7.47 | 7.27 | 6.87 | wake |
+| lo_typical, lo_corners | 14.4 to 15.6 GHz | 14.937 | 14.780 | 15.127 | wake |
+| active_power | at most 14 mW | 5.04 | | | wake |
+| powerdown | at most 2 uA | | | 0.77 | sleep |
+| startup (code 31) | at least 2 | 2.47 | 2.12 | 2.56 | openloop |
 | ladder_q | at least 1.3 | 1.46 | | | ladder |
 
-The loaded Q ratios, for information, are 1.210 at the reference code and 1.176 at code
-31 (ladder bench). The wake bench also prints the start seed 1 ns after core_en (89,
-15 and 41 mV at tt, slow and fast) and the buffer gain (0.567 to 0.575). Phase noise,
-model agreement and the sequencer's sign-off benches are not built yet.
+The loaded Q ratios, for information, are 1.131 at the reference code and 1.102 at code
+31 (ladder bench with the extracted loads). The wake bench also prints the start seed 1
+ns after core_en (26.9, 2.2 and 18.0 mV at tt, slow and fast) and the buffer gain (0.567
+to 0.575). Phase noise, model agreement and the sequencer's sign-off benches are not
+built yet.
+
+The drawn cells have their own rows, the project's and not the specification's, each
+with DRC and LVS of its layout (signoff run of each configuration, extracted):
+
+| cell | row | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| swo_pair | g_neg_ms, at least 3.5 mS | 4.33 | 3.94 | 4.53 | pair_ac |
+| swo_tail | tail_ma, 1.0 to 1.6 mA | 1.28 | 1.10 | 1.46 | tail_dc |
+| swo_bank | c_full_ff, 85 to 125 fF | 108.8 | 122.3 | 95.1 | bank_ac |
+
+doc/img holds a picture of each drawn cell, written by `make layout-png`
+(scripts/layout_png.py, with KLayout) from the built GDS.
 
 ## Use
 
-The project needs the EDA tools of this machine (ngspice 45, xschem, Yosys with
-read_slang, Icarus), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command,
-which judges every row. Only its last line `SIGNOFF PASS` is signed off.
+The project needs the EDA tools of this machine (ngspice 45, xschem, Magic, KLayout's
+Python module, Yosys with read_slang, Icarus), the IHP SG13G2 kit under `$PDK_ROOT` and
+the `signoff` command, which judges every row. Only its last line `SIGNOFF PASS` is
+signed off.
 
-    make wake     # builds the netlists and runs the macro's wake at typical, with its figures
+    make wake     # builds the netlists and layouts, runs the macro's wake at typical (about 30 min)
     make test     # installs pytest and runs the tests
 
-`make signoff` runs the whole sign-off, and `.ci/run` runs the build, the tests, the
-sign-off and prints the open rows. Longer runs stay outside CI: `make crossings`,
-`make wake-mismatch` and `make wake-reltol`, whose results are in
-doc/design_notes.md. `.ci/run` took 1154 s on a clean clone with an empty HOME on 8 cores, which
-were shared with other work at the time (its own print).
+`make signoff` runs the whole sign-off (the macro and the three drawn cells), and
+`.ci/run` runs the build, the tests and the sign-off, and prints the open rows. Longer
+runs stay outside CI: `make crossings`, `make wake-mismatch` and `make wake-reltol`,
+whose results (on the schematic core, before it was drawn) are in doc/design_notes.md.
+The sign-off run of the macro alone took 3453 s on 8 cores, which were shared with
+other work at the time (timed with `time`, extracted core).
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
 | cells | xschem leaf cells: swo_pair, swo_tail, swo_bank, swo_buf |
+| layout | the Magic script that draws swo_pair, swo_tail and swo_bank |
 | spice | levels above the leaves, the bench fixtures and the generated ladders |
 | rtl, tb | the sequencer and its Icarus testbench |
 | benches | ngspice decks and their measurement scripts |
 | laotaperosc | line math, measurements, frequency model and trim procedure |
-| scripts | generators (ladders, model, sequencer netlist) |
+| scripts | generators (ladders, model, sequencer netlist), the GDS resistor-layer fix and the layout pictures |
 | sweeps | configurations for the crossing, mismatch and reltol runs outside CI |
-| doc | design review and design notes |
+| doc | design review, design notes and layout pictures |

@@ -33,6 +33,10 @@ tail carried 0.47 mA. The row (at least 2) is met at every corner. The 2.3 we ai
 for at slow is missed by 2%. A gate resistor of 15 or 20 kohm gave 2.267 and 2.271,
 so the loss is not in Rb.
 
+Drawn and extracted, the core lost loop gain to the larger fixed load and the bank's
+switches. Attempts 6 to 9 are in The drawn core, and the last gives 2.47, 2.12 and
+2.56 at typical, slow and fast.
+
 ## Class-C core bias
 
 The NMOS gates take the opposite line end through 220 fF cap_cmim and sit on VBN
@@ -93,13 +97,15 @@ doc/design_review.rst lists what came back.
 ## Gate recovery after bias_hold
 
 The gates' cycle mean should be back within 10 mV of its final level 1.5 ns after
-bias_hold falls. The wake bench gives 9.1 ns (pair) and 0.4 ns (buffer) at slow, 8.6
-and 6.5 ns at typical, and 7.1 and 6.6 ns at fast. While the hold transmission gates
+bias_hold falls. On the schematic the wake bench gave 9.1 ns (pair) and 0.4 ns
+(buffer) at slow, 8.6 and 6.5 ns at typical, and 7.1 and 6.6 ns at fast. Extracted it
+gives 11.4 and 11.2 ns at slow, 9.0 and 8.6 ns at typical, and 7.4 and 7.3 ns at fast
+(sign-off run). While the hold transmission gates
 conduct under the growing swing they pull the gate mean about 50 to 80 mV below VBN,
 and after release it returns through Rb (Cc + Cg), near 3 ns, plus the VBN kick above.
 The three attempts on the VBN side are those in the last item of the previous section.
-The swing settles 12.4 to 12.7 ns after EN at every corner regardless, so no row
-depends on this, and it stays open in signoff/pending.
+The swing settles 12.5 to 13.1 ns after EN at every corner regardless (extracted), so
+no row depends on this, and it stays open in signoff/pending.
 
 ## Buffer gain
 
@@ -114,8 +120,9 @@ Attempts at a buffer gain of 0.6 (mixer swing over core swing):
 
 The third buffer gives 0.63 at 0.45 V of line swing per side, but the core swings about
 0.97 V differential and the follower compresses on the downswing, where its output
-sits near 0.36 V. The swing at the mixer is 516 to 559 mV (limit 300 mV). The 0.6 aim
-stays open in signoff/pending with 0.567.
+sits near 0.36 V. The swing at the mixer is 506 to 544 mV (limit 300 mV), with a gain
+of 0.567 to 0.575 (wake, extracted, sign-off run). The 0.6 aim stays open in
+signoff/pending with 0.567.
 
 ## NB charging and the tail gate
 
@@ -128,24 +135,89 @@ shared onto the tail gate at core_en. The seed 1 ns after core_en went from 0.7 
 
 ## Line and range
 
-The class-C pair, the final buffer and the start sink raised the fixed load from
-159 fF to 175 fF (shipped model, typical), and the code-0 frequency fell to 15.36 GHz
-with the line at 20.7 GHz. The small-signal model ran 0.57% above the tune bench at
-both ends, so we re-centred with that offset. f_q went to 21.6 GHz and the bank's unit
-capacitor from 2.15 um to 2.3 um (7.3 fF to 8.3 fF), which makes the full bank 95.7 fF
-(shipped model). The tune bench then gives:
+On the schematic the class-C core carried 175 fF of fixed load (shipped model, typical),
+and the line sat at 21.6 GHz with a 2.3 um bank unit. Code 0 cleared 15.6 GHz by 1.4%
+and code 31 cleared 14.4 GHz by 1.0% (sign-off run, schematic).
 
-| corner | code 0 (GHz) | code 31 (GHz) | reference code 15 (GHz) | step near 15 GHz |
+The drawn pair, tail and bank raise the fixed load to 257 fF (make model, extracted,
+typical), mostly through the bank (99 fF empty, see The drawn core) and the pair
+(125 fF). The line now sits at 24.93 GHz and the bank unit is 2.82 um, which gives bits
+of 3.50, 7.02, 14.04, 28.08 and 56.31 fF (shipped model). The small-signal model runs
+0.5 to 0.7% above the tune bench, and code 31 moves up 1.9% from typical to fast, so
+we centred the small-signal range at 15.87 and 14.10 GHz. The tune bench then gives
+(sign-off run, extracted):
+
+| corner | code 0 (GHz) | code 31 (GHz) | reference code 14 (GHz) | step near 15 GHz |
 |---|---|---|---|---|
-| tt | 15.822 | 14.084 | 14.902 | 0.370% |
-| slow | 15.846 | 13.955 | 14.841 | 0.396% |
-| fast | 15.849 | 14.254 | 15.011 | 0.340% |
+| tt | 15.765 | 14.057 | 14.923 | 0.370% |
+| slow | 15.685 | 13.817 | 14.754 | 0.410% |
+| fast | 15.882 | 14.322 | 15.119 | 0.334% |
 
-Code 0 clears 15.6 GHz by 1.4% and code 31 clears 14.4 GHz by 1.0% (sign-off run,
-schematic). The reference code is 15 rather than near 13. Moving it to 13 would take f_q
-up by about 0.4%, which would leave code 31 at fast with about 0.6% of margin.
+Code 0 clears 15.6 GHz by 0.55% at slow and code 31 clears 14.4 GHz by 0.54% at fast.
+Both margins sit just above the 0.5% we aimed for on the extracted core. A wider range
+needs a larger bank, which adds loss at code 31 (see Loop gain against the bank).
+
+## The drawn core
+
+layout/swo_cells.tcl draws swo_pair, swo_tail and swo_bank from kit devices, and the
+build writes their GDS. Each cell has its own analog configuration with DRC, LVS and
+one row at tt, slow and fast (signoff/swo_pair.toml and so on), and the macro's rows
+are judged on their extracted netlists. Pictures of the three cells are in doc/img,
+written by `make layout-png` (scripts/layout_png.py) from the built GDS.
+
+Failures met while drawing, with their fixes:
+
+- Magic 8.3 writes rppd and rhigh without the EXTBlock layer, and rhigh without nSD,
+  so the kit's LVS saw bare poly. scripts/gds_fix.py adds both layers over each
+  resistor master's body and heads after the GDS is written.
+- The first pair loaded the line with 141.5 fF differential against 109 fF for its
+  schematic (pair_ac, tt). Full-height drain straps with via columns ran 0.25 um from
+  the TAIL and AVDD source straps. Half-height contacts, one Via1 a drain, 0.3 um
+  rails 0.7 um apart and one gate stub a unit brought it to 124.9 fF, with g_neg 4.33
+  mS at tt (3.94 at slow, 4.53 at fast).
+- In the first bank the bit capacitances did not add. Code 31 came out 5.2 fF below
+  the sum of the five bits (bank_ac, tt), because an off unit's floating side nodes
+  coupled to the side nodes of the next row's unit, and the coupling changed with the
+  neighbour's state. That is a 0.58% frequency error at code 31 for a model that adds
+  bits. A grounded Metal5 shield between every pair of rows brings it to 0.2 fF.
+  scripts/make_model.py refuses a load whose code 31 differs from the sum of its bits
+  by more than 2%, and that check found it.
+- The openloop bench read Vdsat from the tail and pair devices by instance name, which
+  the extracted netlists do not keep. It now measures the tail current through a 0 V
+  source and reads Vdsat from a copy of each device held at the same terminal voltages
+  (1.2818 mA in both at tt on the schematic).
+
+### Loop gain against the bank
+
+Extracted, the bank is the largest loss in the tank at code 31 at slow. A side node
+carries the switch junction and about 1.2 fF of wiring, so the switch sets both the
+empty bank and the loss. Every attempt below was re-centred so that code 0 and code 31
+keep about the same range margin (openloop, extracted pair, tail and bank):
+
+| attempt | bank switch, unit | f_q (GHz) | c_fixed (fF) | bank Q at code 31, slow | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| 6 | 4 um (ng 4), 2.54 um | 23.5 | 222 | 9.0 | 2.02 | 1.63 | 2.16 |
+| 7 | 8 um (ng 8), 2.7 um | 24.25 | 242 | 16.1 | 2.34 | 1.96 | 2.46 |
+| 8 | 16 um (ng 8), 2.95 um | 25.6 | 273 | 34.5 at 2.7 um | 2.48 | 2.16 | 2.56 |
+| 9 | 12 um (ng 8), 2.82 um | 24.93 | 257 | 23.1 | 2.47 | 2.12 | 2.56 |
+
+The loop gain flattens between 12 and 16 um, because a wider switch adds junction on
+every side node, so the empty bank grows, the unit must grow and f_q must rise, which
+lowers the line's own parallel resistance. We took 12 um, which carries 15 fF less
+fixed load than 16 um for 0.04 less loop gain. The row (at least 2) is met at every
+corner. The 2.3 aimed for at slow is missed by 8%.
+
+Simulation time follows the device count. The extracted pair, tail and bank hold 625
+device instances, against 225 in their schematics, because every finger is a device,
+and a transient of swo_lo takes about four times as long (tt, one core). The tune and wake decks use KLU, which gave the same code-0 frequency
+to 1e-12 and ran 18% faster. tune, wake and trim run up to 90 minutes each in the
+sign-off.
 
 ## Runs outside CI
+
+The crossing, mismatch and reltol runs below were made on the schematic core with the
+line at 21.6 GHz, before the core was drawn. They have not been repeated on the
+extracted core, where each target now runs (about four times as long).
 
 ### Crossings
 
