@@ -189,9 +189,9 @@ Failures met while drawing, with their fixes:
 
 ### Loop gain against the bank
 
-Extracted, the bank is the largest loss in the tank at code 31 at slow. A side node
-carries the switch junction and about 1.2 fF of wiring, so the switch sets both the
-empty bank and the loss. Every attempt below was re-centred so that code 0 and code 31
+Extracted, with the 4 um switch of the schematic, the bank was the largest loss in the
+tank at code 31 at slow (Q 9). A side node carries the switch junction and about 1.2 fF
+of wiring, so the switch sets both the empty bank and the loss. Every attempt below was re-centred so that code 0 and code 31
 keep about the same range margin (openloop, extracted pair, tail and bank):
 
 | attempt | bank switch, unit | f_q (GHz) | c_fixed (fF) | bank Q at code 31, slow | tt | slow | fast |
@@ -209,9 +209,9 @@ corner. The 2.3 aimed for at slow is missed by 8%.
 
 Simulation time follows the device count. The extracted pair, tail and bank hold 625
 device instances, against 225 in their schematics, because every finger is a device,
-and a transient of swo_lo takes about four times as long (tt, one core). The tune and wake decks use KLU, which gave the same code-0 frequency
-to 1e-12 and ran 18% faster. tune, wake and trim run up to 90 minutes each in the
-sign-off.
+and a transient of swo_lo takes about four times as long (tt, one core). The tune and
+wake decks use KLU, which gave the same code-0 frequency to 1e-12 and ran 18% faster.
+The sign-off allows tune, wake and trim 90 minutes a run.
 
 ## Runs outside CI
 
