@@ -382,8 +382,8 @@ Review of the drawn core's budgets
      - The longest runs need more steps than the plan counts, 6 to 9 minutes a corner
        for the wake on a reduced core.
      - costs the CI aim
-     - The extracted wake takes about 30 minutes a corner and the tune bench about
-       35, and every corner runs as its own job. CI's wall time is in the README.
+     - In the clean-clone CI run the extracted wake took 12 minutes a corner and the
+       tune bench 15, each corner as its own job, and CI 1775 s on 8 cores.
      - .ci/run's own print
 
 Review items of the class-C work
@@ -415,7 +415,8 @@ Review items of the class-C work
      - 0.575, 0.567 and 0.570 at slow, typical and fast (aim 0.6, open).
      - wake, extracted, sign-off run
    * - CI wall time
-     - In the README, from .ci/run's own print.
+     - 1775 s on 8 cores on a clean clone with an empty HOME (aim 20 minutes, open).
+       The README quotes it.
      - .ci/run
    * - Stale figures
      - Row 9 now quotes 1.131 and 1.102, and rows 1, 14, 16 and A3 the extracted

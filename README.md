@@ -77,15 +77,18 @@ Python module, Yosys with read_slang, Icarus), the IHP SG13G2 kit under `$PDK_RO
 the `signoff` command, which judges every row. Only its last line `SIGNOFF PASS` is
 signed off.
 
-    make wake     # builds the netlists and layouts, runs the macro's wake at typical (about 30 min)
+    make wake     # builds the netlists and layouts, runs the macro's wake at typical (12 min in the CI run)
     make test     # installs pytest and runs the tests
 
 `make signoff` runs the whole sign-off (the macro and the three drawn cells), and
 `.ci/run` runs the build, the tests and the sign-off, and prints the open rows. Longer
 runs stay outside CI: `make crossings`, `make wake-mismatch` and `make wake-reltol`,
 whose results (on the schematic core, before it was drawn) are in doc/design_notes.md.
-The sign-off run of the macro alone took 3453 s on 8 cores, which were shared with
-other work at the time (timed with `time`, extracted core).
+`.ci/run` on a clean clone with an empty HOME printed "CI wall time: 1775 s" on 8
+cores (extracted core), against the 20 minutes the work aimed for; the macro's
+sign-off took 1628 s of it. Its jobs took 15 minutes a corner for tune, 12 for wake
+and 7 to 8 for each of the eleven trim runs, about 165 core-minutes in all, so on a
+2-core machine the run is estimated at about 90 minutes (not run there).
 
 ## Layout of the sources
 
