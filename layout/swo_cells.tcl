@@ -1,3 +1,23 @@
+# DRAWING PRIMITIVES
+# The three cells share these. Every coordinate is in microns.
+
+# One rectangle of a layer, corners in any order, on the nanometre grid.
+proc paint_rect {layer xa ya xb yb} {
+    box values [format %.3fum [expr {min($xa, $xb)}]] [format %.3fum [expr {min($ya, $yb)}]] \
+        [format %.3fum [expr {max($xa, $xb)}]] [format %.3fum [expr {max($ya, $yb)}]]
+    paint $layer
+}
+
+# A cut with both of its metals grown by enc; enc 0 paints the cut alone.
+proc paint_via {cut x1 y1 x2 y2 {enc 0.1}} {
+    if {$enc > 0} {
+        foreach metal [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6}} $cut] {
+            paint_rect $metal [expr {$x1 - $enc}] [expr {$y1 - $enc}] [expr {$x2 + $enc}] [expr {$y2 + $enc}]
+        }
+    }
+    paint_rect $cut $x1 $y1 $x2 $y2
+}
+
 # SWO_PAIR
 proc draw_swo_pair {} {
     units microns
@@ -5,20 +25,6 @@ proc draw_swo_pair {} {
     load swo_pair
 
     # HELPERS
-    set rect {{layer x1 y1 x2 y2} {
-        box values $x1 $y1 $x2 $y2
-        paint $layer
-    }}
-    # A cut with both of its metals grown by enc; enc 0 paints the cut alone.
-    set via {{cut x1 y1 x2 y2 {enc 0.1}} {
-        set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6}} $cut]
-        if {$enc > 0} {
-            box values [expr {$x1 - $enc}] [expr {$y1 - $enc}] [expr {$x2 + $enc}] [expr {$y2 + $enc}]
-            foreach metal $metals {paint $metal}
-        }
-        box values $x1 $y1 $x2 $y2
-        paint $cut
-    }}
     set stack {{x y from to {half 0.1}} {
         foreach cut [lrange {via1 via2 via3 via4} [expr {$from - 1}] [expr {$to - 2}]] {
             box values [expr {$x - $half - 0.1}] [expr {$y - $half - 0.1}] [expr {$x + $half + 0.1}] [expr {$y + $half + 0.1}]
@@ -36,13 +42,13 @@ proc draw_swo_pair {} {
     }}
     # Metal1 from a source contact up to its bus. The NMOS row hops onto Metal2
     # below its guard ring, which is VSS.
-    set source_up {{rect via x half y0 bus layer} {
+    set source_up {{x half y0 bus layer} {
         if {$layer eq "m1"} {
-            apply $rect m1 [expr {$x - $half}] [expr {$y0 + 0.4}] [expr {$x + $half}] [expr {$bus + 0.05}]
+            paint_rect m1 [expr {$x - $half}] [expr {$y0 + 0.4}] [expr {$x + $half}] [expr {$bus + 0.05}]
         } else {
-            apply $rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.4}] [expr {$x + 0.13}] [expr {$y0 + 1.2}]
-            apply $via via1 [expr {$x - 0.1}] [expr {$y0 + 0.95}] [expr {$x + 0.1}] [expr {$y0 + 1.15}] 0
-            apply $rect m2 [expr {$x - $half}] [expr {$y0 + 0.9}] [expr {$x + $half}] [expr {$bus + 0.05}]
+            paint_rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.4}] [expr {$x + 0.13}] [expr {$y0 + 1.2}]
+            paint_via via1 [expr {$x - 0.1}] [expr {$y0 + 0.95}] [expr {$x + 0.1}] [expr {$y0 + 1.15}] 0
+            paint_rect m2 [expr {$x - $half}] [expr {$y0 + 0.9}] [expr {$x + $half}] [expr {$bus + 0.05}]
         }
     }}
     set pin {{name layer x1 y1 x2 y2} {
@@ -112,15 +118,15 @@ proc draw_swo_pair {} {
         # sources and dummies to the tail or supply bus
         for {set t 1} {$t < $nf} {incr t 2} {
             set x [expr {$x0 + $t * $pitch}]
-            apply $source_up $rect $via $x $half $y0 $bus $bus_layer
+            apply $source_up $x $half $y0 $bus $bus_layer
         }
         set half_end [expr {$bus_layer eq "m1" ? 0.15 : 0.1}]
         foreach t [list 0 $nf] side {1 -1} {
             set x [expr {$x0 + $t * $pitch}]
             set xg [expr {$x + $side * $pitch / 2}]
-            apply $source_up $rect $via $x $half_end $y0 $bus $bus_layer
-            apply $rect m1 [expr {$x - 0.15}] [expr {$y0 - 1.205}] [expr {$x + 0.15}] [expr {$y0 - 0.3}]
-            apply $rect m1 [expr {min($x, $xg) - 0.13}] [expr {$y0 - 1.205}] \
+            apply $source_up $x $half_end $y0 $bus $bus_layer
+            paint_rect m1 [expr {$x - 0.15}] [expr {$y0 - 1.205}] [expr {$x + 0.15}] [expr {$y0 - 0.3}]
+            paint_rect m1 [expr {min($x, $xg) - 0.13}] [expr {$y0 - 1.205}] \
                 [expr {max($x, $xg) + 0.13}] [expr {$y0 - 1.045}]
         }
 
@@ -129,31 +135,31 @@ proc draw_swo_pair {} {
             set unit [string index $units $k]
             set xd [expr {$x0 + (2 + 2 * $k) * $pitch}]
             lassign [expr {($unit eq "A") == ($row eq "n") ? $rail_hi : $rail_lo}] r1 r2
-            apply $via via2 [expr {$xd - 0.1}] [expr {$y0 + $r1 + 0.05}] \
+            paint_via via2 [expr {$xd - 0.1}] [expr {$y0 + $r1 + 0.05}] \
                 [expr {$xd + 0.1}] [expr {$y0 + $r2 - 0.05}] 0
             if {$r1 > 0} {
-                apply $via via1 [expr {$xd - 0.1}] [expr {$y0 + 0.31}] [expr {$xd + 0.1}] [expr {$y0 + 0.51}] 0
-                apply $rect m2 [expr {$xd - 0.15}] [expr {$y0 + 0.26}] [expr {$xd + 0.15}] [expr {$y0 + $r2}]
+                paint_via via1 [expr {$xd - 0.1}] [expr {$y0 + 0.31}] [expr {$xd + 0.1}] [expr {$y0 + 0.51}] 0
+                paint_rect m2 [expr {$xd - 0.15}] [expr {$y0 + 0.26}] [expr {$xd + 0.15}] [expr {$y0 + $r2}]
             } else {
-                apply $via via1 [expr {$xd - 0.1}] [expr {$y0 - 0.32}] [expr {$xd + 0.1}] [expr {$y0 - 0.12}] 0
-                apply $rect m2 [expr {$xd - 0.15}] [expr {$y0 + $r1}] [expr {$xd + 0.15}] [expr {$y0 - 0.07}]
+                paint_via via1 [expr {$xd - 0.1}] [expr {$y0 - 0.32}] [expr {$xd + 0.1}] [expr {$y0 - 0.12}] 0
+                paint_rect m2 [expr {$xd - 0.15}] [expr {$y0 + $r1}] [expr {$xd + 0.15}] [expr {$y0 - 0.07}]
             }
             lassign [expr {($unit eq "A") == ($row eq "n") ? $gate_lo : $gate_hi}] g1 g2
             set yc [expr {$y0 + ($g1 + $g2) / 2}]
             if {$k in $taps} {
                 foreach xg [list [expr {$xd - $pitch / 2}] [expr {$xd + $pitch / 2}]] {
-                    apply $rect m2 [expr {$xg - 0.145}] $yc [expr {$xg + 0.145}] [expr {$y0 - 1.1}]
-                    apply $via via1 [expr {$xg - 0.1}] [expr {$y0 - 1.305}] [expr {$xg + 0.1}] [expr {$y0 - 1.105}] 0
+                    paint_rect m2 [expr {$xg - 0.145}] $yc [expr {$xg + 0.145}] [expr {$y0 - 1.1}]
+                    paint_via via1 [expr {$xg - 0.1}] [expr {$y0 - 1.305}] [expr {$xg + 0.1}] [expr {$y0 - 1.105}] 0
                 }
             } else {
-                apply $rect m1 [expr {$xd - 0.385}] [expr {$y0 - 1.205}] [expr {$xd + 0.385}] [expr {$y0 - 1.045}]
-                apply $rect m1 [expr {$xd - 0.13}] [expr {$yc - 0.15}] [expr {$xd + 0.13}] [expr {$y0 - 1.045}]
-                apply $via via1 [expr {$xd - 0.1}] [expr {$yc - 0.1}] [expr {$xd + 0.1}] [expr {$yc + 0.1}] 0
+                paint_rect m1 [expr {$xd - 0.385}] [expr {$y0 - 1.205}] [expr {$xd + 0.385}] [expr {$y0 - 1.045}]
+                paint_rect m1 [expr {$xd - 0.13}] [expr {$yc - 0.15}] [expr {$xd + 0.13}] [expr {$y0 - 1.045}]
+                paint_via via1 [expr {$xd - 0.1}] [expr {$yc - 0.1}] [expr {$xd + 0.1}] [expr {$yc + 0.1}] 0
             }
             if {$k in $taps} {
-                apply $rect m1 [expr {$xd - 0.43}] [expr {$y0 - 1.31}] [expr {$xd + 0.43}] [expr {$y0 - 1.045}]
-                apply $rect m1 [expr {$xd - 0.3}] [expr {$y0 - 1.68}] [expr {$xd + 0.3}] [expr {$y0 - 1.51}]
-                apply $rect $tap [expr {$xd - 0.08}] [expr {$y0 - 1.675}] [expr {$xd + 0.08}] [expr {$y0 - 1.515}]
+                paint_rect m1 [expr {$xd - 0.43}] [expr {$y0 - 1.31}] [expr {$xd + 0.43}] [expr {$y0 - 1.045}]
+                paint_rect m1 [expr {$xd - 0.3}] [expr {$y0 - 1.68}] [expr {$xd + 0.3}] [expr {$y0 - 1.51}]
+                paint_rect $tap [expr {$xd - 0.08}] [expr {$y0 - 1.675}] [expr {$xd + 0.08}] [expr {$y0 - 1.515}]
             }
         }
     }
@@ -162,28 +168,28 @@ proc draw_swo_pair {} {
     # rails reach their own strap, GN and GP run on to their hold gates.
     set xs [expr {$xstrap + 0.35}]
     foreach {y0 left right} [list $yn $rail_hi $rail_lo $yp $rail_lo $rail_hi] xa {7.75 11.83} {
-        apply $rect m3 -$xs [expr {$y0 + [lindex $left 0]}] $xa [expr {$y0 + [lindex $left 1]}]
-        apply $rect m3 -$xa [expr {$y0 + [lindex $right 0]}] $xs [expr {$y0 + [lindex $right 1]}]
+        paint_rect m3 -$xs [expr {$y0 + [lindex $left 0]}] $xa [expr {$y0 + [lindex $left 1]}]
+        paint_rect m3 -$xa [expr {$y0 + [lindex $right 0]}] $xs [expr {$y0 + [lindex $right 1]}]
     }
     lassign $gate_hi h1 h2
     lassign $gate_lo l1 l2
-    apply $rect m2 -14.2 [expr {$yn + $h1}] 8.1 [expr {$yn + $h2}]
-    apply $rect m2 -8.1 [expr {$yn + $l1}] 14.2 [expr {$yn + $l2}]
-    apply $rect m2 -$xs [expr {$yp + $l1}] 12.2 [expr {$yp + $l2}]
-    apply $rect m2 -12.2 [expr {$yp + $h1}] $xs [expr {$yp + $h2}]
+    paint_rect m2 -14.2 [expr {$yn + $h1}] 8.1 [expr {$yn + $h2}]
+    paint_rect m2 -8.1 [expr {$yn + $l1}] 14.2 [expr {$yn + $l2}]
+    paint_rect m2 -$xs [expr {$yp + $l1}] 12.2 [expr {$yp + $l2}]
+    paint_rect m2 -12.2 [expr {$yp + $h1}] $xs [expr {$yp + $h2}]
 
     # TAIL AND AVDD BUSES
     # Metal3 is kept 0.6 um off the drain rails beside it to limit coupling.
-    apply $rect m2 -$edge [expr {$yn + 1.305}] $edge [expr {$yn + 2.25}]
-    apply $rect m3 -$edge [expr {$yn + 1.705}] $edge [expr {$yn + 2.25}]
-    apply $via via2 -8.7 [expr {$yn + 1.805}] 8.7 [expr {$yn + 2.15}] 0
-    apply $rect m1 -13.42 [expr {$yp + 1.345}] 13.42 [expr {$yp + 2.3}]
-    apply $rect m1 -13.42 [expr {$yp + 1.2}] -13.18 [expr {$yp + 1.4}]
-    apply $rect m1 13.18 [expr {$yp + 1.2}] 13.42 [expr {$yp + 1.4}]
-    apply $rect m2 -13.42 [expr {$yp + 1.345}] 13.42 [expr {$yp + 2.3}]
-    apply $rect m3 -13.42 [expr {$yp + 1.7}] 13.42 [expr {$yp + 2.3}]
-    apply $via via1 -13.3 [expr {$yp + 1.445}] 13.3 [expr {$yp + 2.2}] 0
-    apply $via via2 -13.3 [expr {$yp + 1.8}] 13.3 [expr {$yp + 2.2}] 0
+    paint_rect m2 -$edge [expr {$yn + 1.305}] $edge [expr {$yn + 2.25}]
+    paint_rect m3 -$edge [expr {$yn + 1.705}] $edge [expr {$yn + 2.25}]
+    paint_via via2 -8.7 [expr {$yn + 1.805}] 8.7 [expr {$yn + 2.15}] 0
+    paint_rect m1 -13.42 [expr {$yp + 1.345}] 13.42 [expr {$yp + 2.3}]
+    paint_rect m1 -13.42 [expr {$yp + 1.2}] -13.18 [expr {$yp + 1.4}]
+    paint_rect m1 13.18 [expr {$yp + 1.2}] 13.42 [expr {$yp + 1.4}]
+    paint_rect m2 -13.42 [expr {$yp + 1.345}] 13.42 [expr {$yp + 2.3}]
+    paint_rect m3 -13.42 [expr {$yp + 1.7}] 13.42 [expr {$yp + 2.3}]
+    paint_via via1 -13.3 [expr {$yp + 1.445}] 13.3 [expr {$yp + 2.2}] 0
+    paint_via via2 -13.3 [expr {$yp + 1.8}] 13.3 [expr {$yp + 2.2}] 0
 
     # START SINK
     # Its drains hook straight into the LP gate rail above, so LP gains no rail.
@@ -192,18 +198,18 @@ proc draw_swo_pair {} {
     for {set t 0} {$t <= 24} {incr t} {
         set x [expr {($t - 12) * 0.68}]
         if {$t % 2} {
-            apply $rect m2 [expr {$x - 0.1}] [expr {$ym + 0.4}] [expr {$x + 0.1}] [expr {$yp - 2.4}]
+            paint_rect m2 [expr {$x - 0.1}] [expr {$ym + 0.4}] [expr {$x + 0.1}] [expr {$yp - 2.4}]
         } else {
-            apply $rect m1 [expr {$x - 0.13}] [expr {$ym + 0.5}] [expr {$x + 0.13}] [expr {$ym + 1.05}]
+            paint_rect m1 [expr {$x - 0.13}] [expr {$ym + 0.5}] [expr {$x + 0.13}] [expr {$ym + 1.05}]
         }
     }
-    apply $rect m2 -$edge [expr {$ym - 0.725}] -8.0 [expr {$ym - 0.525}]
+    paint_rect m2 -$edge [expr {$ym - 0.725}] -8.0 [expr {$ym - 0.525}]
     foreach sign {-1 1} {
         set inner [expr {$sign * 8.59}]
         set outer [expr {$sign * 9.26}]
         set mid [expr {$sign * 9.10}]
-        apply $rect m1 [expr {min($inner, $outer)}] [expr {$ym - 0.835}] [expr {max($inner, $outer)}] [expr {$ym - 0.535}]
-        apply $rect m1 [expr {min($mid, $outer)}] [expr {$yn + 1.1}] [expr {max($mid, $outer)}] [expr {$ym - 0.535}]
+        paint_rect m1 [expr {min($inner, $outer)}] [expr {$ym - 0.835}] [expr {max($inner, $outer)}] [expr {$ym - 0.535}]
+        paint_rect m1 [expr {min($mid, $outer)}] [expr {$yn + 1.1}] [expr {max($mid, $outer)}] [expr {$ym - 0.535}]
     }
 
     # STRAPS AND COUPLING CAPACITORS
@@ -215,21 +221,21 @@ proc draw_swo_pair {} {
         set xc [expr {$sign * $xstrap}]
         set x1 [expr {$xc - 0.35}]
         set x2 [expr {$xc + 0.35}]
-        apply $rect m4 $x1 [expr {$yn + [lindex $rail_lo 0]}] $x2 [expr {$yp + [lindex $rail_hi 1]}]
+        paint_rect m4 $x1 [expr {$yn + [lindex $rail_lo 0]}] $x2 [expr {$yp + [lindex $rail_hi 1]}]
         foreach y0 [list $yn $yp] rail [expr {$sign < 0 ? [list $rail_hi $rail_lo] : [list $rail_lo $rail_hi]}] {
             lassign $rail r1 r2
-            apply $via via3 [expr {$xc - 0.25}] [expr {$y0 + $r1 + 0.05}] [expr {$xc + 0.25}] [expr {$y0 + $r2 - 0.05}] 0
+            paint_via via3 [expr {$xc - 0.25}] [expr {$y0 + $r1 + 0.05}] [expr {$xc + 0.25}] [expr {$y0 + $r2 - 0.05}] 0
         }
         set ygate [expr {$yp + ($sign < 0 ? $gate_lo_mid : $gate_hi_mid)}]
-        apply $rect m3 $x1 [expr {$ygate - 0.2}] $x2 [expr {$ygate + 0.2}]
-        apply $via via2 [expr {$xc - 0.25}] [expr {$ygate - 0.1}] [expr {$xc + 0.25}] [expr {$ygate + 0.1}] 0
-        apply $via via3 [expr {$xc - 0.25}] [expr {$ygate - 0.1}] [expr {$xc + 0.25}] [expr {$ygate + 0.1}] 0
+        paint_rect m3 $x1 [expr {$ygate - 0.2}] $x2 [expr {$ygate + 0.2}]
+        paint_via via2 [expr {$xc - 0.25}] [expr {$ygate - 0.1}] [expr {$xc + 0.25}] [expr {$ygate + 0.1}] 0
+        paint_via via3 [expr {$xc - 0.25}] [expr {$ygate - 0.1}] [expr {$xc + 0.25}] [expr {$ygate + 0.1}] 0
 
         # TopVia1 up to the plate, beside the Metal5 bottom plate
-        apply $via via4 [expr {$xc - 0.2}] 14.3 [expr {$xc + 0.2}] 14.72 0
-        apply $via via5 [expr {$xc - 0.31}] 14.2 [expr {$xc + 0.31}] 14.82 0
-        apply $rect m6 [expr {min($sign * 12.7, $sign * 14.93)}] 13.69 [expr {max($sign * 12.7, $sign * 14.93)}] 15.33
-        apply $rect m6 [expr {min($sign * 4.4, $sign * 9.4)}] 19.9 [expr {max($sign * 4.4, $sign * 9.4)}] 21.0
+        paint_via via4 [expr {$xc - 0.2}] 14.3 [expr {$xc + 0.2}] 14.72 0
+        paint_via via5 [expr {$xc - 0.31}] 14.2 [expr {$xc + 0.31}] 14.82 0
+        paint_rect m6 [expr {min($sign * 12.7, $sign * 14.93)}] 13.69 [expr {max($sign * 12.7, $sign * 14.93)}] 15.33
+        paint_rect m6 [expr {min($sign * 4.4, $sign * 9.4)}] 19.9 [expr {max($sign * 4.4, $sign * 9.4)}] 21.0
     }
 
     # GATE RESISTORS
@@ -241,15 +247,15 @@ proc draw_swo_pair {} {
         set xr [expr {$sign * $xres}]
         set yhead [expr {$yres + 9.74}]
         apply $stack $xr $yhead 2 5
-        apply $rect m5 [expr {min($sign * 13.5, $xr + $sign * 0.3)}] [expr {$yhead - 0.3}] \
+        paint_rect m5 [expr {min($sign * 13.5, $xr + $sign * 0.3)}] [expr {$yhead - 0.3}] \
             [expr {max($sign * 13.5, $xr + $sign * 0.3)}] 20.7
         set yfoot [expr {$yres - 9.74}]
         apply $stack $xr $yfoot 2 3
-        apply $rect m3 [expr {$xr - 0.2}] 0.05 [expr {$xr + 0.2}] [expr {$yfoot + 0.2}]
+        paint_rect m3 [expr {$xr - 0.2}] 0.05 [expr {$xr + 0.2}] [expr {$yfoot + 0.2}]
         set ygate [expr {$yn + ($sign < 0 ? $gate_hi_mid : $gate_lo_mid)}]
         # Via4 keeps 0.81 um from the MIM (MIM.i), so the plate grows a tab.
         apply $stack [expr {$sign * 14.0}] $ygate 2 5
-        apply $rect m5 [expr {min($sign * 13.5, $sign * 14.2)}] [expr {$ygate - 0.2}] [expr {max($sign * 13.5, $sign * 14.2)}] [expr {$ygate + 0.2}]
+        paint_rect m5 [expr {min($sign * 13.5, $sign * 14.2)}] [expr {$ygate - 0.2}] [expr {max($sign * 13.5, $sign * 14.2)}] [expr {$ygate + 0.2}]
     }
 
     # HOLD GATES
@@ -269,74 +275,74 @@ proc draw_swo_pair {} {
         set ygate [expr {$sign < 0 ? $ygn : $ygp}]
 
         # pMOS: middle terminal to the gate rail, outer ones to VBN
-        apply $rect m2 [expr {$xp - 0.1}] [expr {$ytg + 1.9}] [expr {$xp + 0.1}] $ygate
-        apply $rect m3 [expr {$xp - 0.61}] 0.05 [expr {$xp + 0.61}] [expr {$ytg + 1.4}]
+        paint_rect m2 [expr {$xp - 0.1}] [expr {$ytg + 1.9}] [expr {$xp + 0.1}] $ygate
+        paint_rect m3 [expr {$xp - 0.61}] 0.05 [expr {$xp + 0.61}] [expr {$ytg + 1.4}]
         foreach dx {-0.51 0.51} {
-            apply $via via2 [expr {$xp + $dx - 0.1}] [expr {$ytg - 1.3}] [expr {$xp + $dx + 0.1}] [expr {$ytg + 1.3}] 0
+            paint_via via2 [expr {$xp + $dx - 0.1}] [expr {$ytg - 1.3}] [expr {$xp + $dx + 0.1}] [expr {$ytg + 1.3}] 0
         }
-        apply $rect m2 [expr {$xp - 0.355}] 1.1 [expr {$xp + 0.355}] [expr {$ytg - 2.2}]
+        paint_rect m2 [expr {$xp - 0.355}] 1.1 [expr {$xp + 0.355}] [expr {$ytg - 2.2}]
 
         # nMOS: outer terminal to the gate rail, inner one to VBN
         set xo [expr {$xn + $sign * 0.255}]
         set xi [expr {$xn - $sign * 0.255}]
-        apply $rect m2 [expr {$xo - 0.1}] [expr {$ytg + 0.9}] [expr {$xo + 0.1}] $ygate
-        apply $via via2 [expr {$xi - 0.1}] [expr {$ytg - 0.6}] [expr {$xi + 0.1}] [expr {$ytg + 0.6}] 0
-        apply $rect m3 [expr {$xi - 0.15}] 0.05 [expr {$xi + 0.15}] [expr {$ytg + 0.65}]
-        apply $rect m2 [expr {$xn - 0.1}] 1.65 [expr {$xn + 0.1}] [expr {$ytg - 1.0}]
+        paint_rect m2 [expr {$xo - 0.1}] [expr {$ytg + 0.9}] [expr {$xo + 0.1}] $ygate
+        paint_via via2 [expr {$xi - 0.1}] [expr {$ytg - 0.6}] [expr {$xi + 0.1}] [expr {$ytg + 0.6}] 0
+        paint_rect m3 [expr {$xi - 0.15}] 0.05 [expr {$xi + 0.15}] [expr {$ytg + 0.65}]
+        paint_rect m2 [expr {$xn - 0.1}] 1.65 [expr {$xn + 0.1}] [expr {$ytg - 1.0}]
 
         # nMOS ring to VSS, and the pair's own ring down onto it
-        apply $rect m1 [expr {$xn - 0.845}] 0.7 [expr {$xn + 0.845}] [expr {$ytg - 1.6}]
+        paint_rect m1 [expr {$xn - 0.845}] 0.7 [expr {$xn + 0.845}] [expr {$ytg - 1.6}]
         set side [expr {$sign * 9.18}]
-        apply $rect m1 [expr {$side - 0.08}] [expr {$ytg + 1.5}] [expr {$side + 0.08}] [expr {$yn - 1.2}]
+        paint_rect m1 [expr {$side - 0.08}] [expr {$ytg + 1.5}] [expr {$side + 0.08}] [expr {$yn - 1.2}]
 
         # pMOS ring to AVDD
         set xv [expr {$xp + $sign * 0.9}]
-        apply $rect m1 [expr {$xv - 0.2}] [expr {$ytg + 2.5}] [expr {$xv + 0.2}] 8.2
-        apply $via via1 [expr {$xv - 0.1}] 7.85 [expr {$xv + 0.1}] 8.05
-        apply $via via2 [expr {$xv - 0.1}] 7.85 [expr {$xv + 0.1}] 8.05
+        paint_rect m1 [expr {$xv - 0.2}] [expr {$ytg + 2.5}] [expr {$xv + 0.2}] 8.2
+        paint_via via1 [expr {$xv - 0.1}] 7.85 [expr {$xv + 0.1}] 8.05
+        paint_via via2 [expr {$xv - 0.1}] 7.85 [expr {$xv + 0.1}] 8.05
     }
 
     # inverter: HOLD in, hold_b out over a Metal3 jumper
     set xd2 [expr {-$xinv - 0.255}]
     set xd1 [expr {$xinv - 0.255}]
-    apply $rect m2 [expr {$xd2 - 0.1}] [expr {$yinv + 0.4}] [expr {$xd2 + 0.1}] 7.0
-    apply $rect m2 [expr {$xd1 - 0.1}] [expr {$yinv + 0.05}] [expr {$xd1 + 0.1}] 7.0
-    apply $rect m1 [expr {$xd1 - 0.15}] [expr {$yinv + 0.05}] [expr {$xd1 + 0.15}] [expr {$yinv + 0.4}]
-    apply $via via1 [expr {$xd1 - 0.1}] [expr {$yinv + 0.1}] [expr {$xd1 + 0.1}] [expr {$yinv + 0.3}] 0
-    apply $via via2 [expr {$xd2 - 0.1}] 6.75 [expr {$xd2 + 0.1}] 6.95 0
-    apply $via via2 [expr {$xd1 - 0.1}] 6.75 [expr {$xd1 + 0.1}] 6.95 0
-    apply $rect m3 [expr {$xd2 - 0.15}] 6.65 [expr {$xd1 + 0.15}] 7.05
-    apply $rect m3 -0.15 1.1 0.15 7.05
-    apply $via via2 -0.1 1.15 0.1 1.35 0
-    apply $rect m2 [expr {-$xinv - 0.1}] 1.65 [expr {-$xinv + 0.1}] [expr {$yinv - 0.5}]
-    apply $rect m2 [expr {$xinv - 0.1}] 1.65 [expr {$xinv + 0.1}] [expr {$yinv - 0.25}]
-    apply $rect m1 [expr {-$xinv + 0.125}] [expr {$yinv - 0.1}] [expr {-$xinv + 0.845}] [expr {$yinv + 0.2}]
-    apply $rect m1 [expr {$xinv + 0.125}] [expr {$yinv + 0.05}] [expr {$xinv + 0.845}] [expr {$yinv + 0.3}]
-    apply $rect m1 [expr {$xinv - 0.845}] 0.7 [expr {$xinv + 0.845}] [expr {$yinv - 0.85}]
-    apply $rect m1 [expr {-$xinv - 1.55}] [expr {$yinv - 0.25}] [expr {-$xinv - 0.685}] [expr {$yinv + 0.25}]
-    apply $rect m2 [expr {-$xinv - 1.55}] [expr {$yinv - 0.25}] [expr {-$xinv - 1.15}] 8.2
-    apply $via via1 [expr {-$xinv - 1.45}] [expr {$yinv - 0.1}] [expr {-$xinv - 1.25}] [expr {$yinv + 0.1}] 0
-    apply $via via2 [expr {-$xinv - 1.45}] 7.85 [expr {-$xinv - 1.25}] 8.05 0
+    paint_rect m2 [expr {$xd2 - 0.1}] [expr {$yinv + 0.4}] [expr {$xd2 + 0.1}] 7.0
+    paint_rect m2 [expr {$xd1 - 0.1}] [expr {$yinv + 0.05}] [expr {$xd1 + 0.1}] 7.0
+    paint_rect m1 [expr {$xd1 - 0.15}] [expr {$yinv + 0.05}] [expr {$xd1 + 0.15}] [expr {$yinv + 0.4}]
+    paint_via via1 [expr {$xd1 - 0.1}] [expr {$yinv + 0.1}] [expr {$xd1 + 0.1}] [expr {$yinv + 0.3}] 0
+    paint_via via2 [expr {$xd2 - 0.1}] 6.75 [expr {$xd2 + 0.1}] 6.95 0
+    paint_via via2 [expr {$xd1 - 0.1}] 6.75 [expr {$xd1 + 0.1}] 6.95 0
+    paint_rect m3 [expr {$xd2 - 0.15}] 6.65 [expr {$xd1 + 0.15}] 7.05
+    paint_rect m3 -0.15 1.1 0.15 7.05
+    paint_via via2 -0.1 1.15 0.1 1.35 0
+    paint_rect m2 [expr {-$xinv - 0.1}] 1.65 [expr {-$xinv + 0.1}] [expr {$yinv - 0.5}]
+    paint_rect m2 [expr {$xinv - 0.1}] 1.65 [expr {$xinv + 0.1}] [expr {$yinv - 0.25}]
+    paint_rect m1 [expr {-$xinv + 0.125}] [expr {$yinv - 0.1}] [expr {-$xinv + 0.845}] [expr {$yinv + 0.2}]
+    paint_rect m1 [expr {$xinv + 0.125}] [expr {$yinv + 0.05}] [expr {$xinv + 0.845}] [expr {$yinv + 0.3}]
+    paint_rect m1 [expr {$xinv - 0.845}] 0.7 [expr {$xinv + 0.845}] [expr {$yinv - 0.85}]
+    paint_rect m1 [expr {-$xinv - 1.55}] [expr {$yinv - 0.25}] [expr {-$xinv - 0.685}] [expr {$yinv + 0.25}]
+    paint_rect m2 [expr {-$xinv - 1.55}] [expr {$yinv - 0.25}] [expr {-$xinv - 1.15}] 8.2
+    paint_via via1 [expr {-$xinv - 1.45}] [expr {$yinv - 0.1}] [expr {-$xinv - 1.25}] [expr {$yinv + 0.1}] 0
+    paint_via via2 [expr {-$xinv - 1.45}] 7.85 [expr {-$xinv - 1.25}] 8.05 0
 
     # BOTTOM BUSES
-    apply $rect m2 -12.6 1.1 12.6 1.4
-    apply $rect m2 -9.3 1.65 9.3 1.95
-    apply $rect m1 -14.3 0 14.3 0.8
-    apply $rect m2 -14.3 0 14.3 0.8
-    apply $via via1 -14.2 0.1 14.2 0.7 0
-    apply $rect m3 [expr {-$xres - 0.25}] 0.05 [expr {$xres + 0.25}] 0.65
-    apply $rect m3 -13.6 7.75 13.6 8.15
+    paint_rect m2 -12.6 1.1 12.6 1.4
+    paint_rect m2 -9.3 1.65 9.3 1.95
+    paint_rect m1 -14.3 0 14.3 0.8
+    paint_rect m2 -14.3 0 14.3 0.8
+    paint_via via1 -14.2 0.1 14.2 0.7 0
+    paint_rect m3 [expr {-$xres - 0.25}] 0.05 [expr {$xres + 0.25}] 0.65
+    paint_rect m3 -13.6 7.75 13.6 8.15
 
     # AVDD feed down the axis, between the two bottom plates
-    apply $rect m4 -0.25 7.75 0.25 [expr {$yp + 2.3}]
-    apply $via via3 -0.15 7.85 0.15 8.05 0
-    apply $via via3 -0.15 [expr {$yp + 1.85}] 0.15 [expr {$yp + 2.15}] 0
+    paint_rect m4 -0.25 7.75 0.25 [expr {$yp + 2.3}]
+    paint_via via3 -0.15 7.85 0.15 8.05 0
+    paint_via via3 -0.15 [expr {$yp + 1.85}] 0.15 [expr {$yp + 2.15}] 0
 
     # HOLD down to the bottom edge
-    apply $rect m3 3.3 1.6 3.7 2.0
-    apply $via via2 3.4 1.7 3.6 1.9 0
-    apply $via via3 3.4 1.7 3.6 1.9 0
-    apply $rect m4 3.3 0 3.7 2.0
+    paint_rect m3 3.3 1.6 3.7 2.0
+    paint_via via2 3.4 1.7 3.6 1.9 0
+    paint_via via3 3.4 1.7 3.6 1.9 0
+    paint_rect m4 3.3 0 3.7 2.0
 
     # PORTS
     apply $pin LP m6 -9.4 20.6 -4.4 21.0
@@ -355,20 +361,9 @@ proc draw_swo_tail {} {
     # HELPERS
     # Every coordinate is in microns. Devices are placed by their origin, and
     # a FET is given by the bottom edge of its diffusion.
-    set wire {{layer x1 y1 x2 y2} {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint $layer
-    }}
+    # A 0.2 um cut centred on x, y with 0.3 um pads.
     set cut {{via x y} {
-        set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
-        foreach metal $metals {
-            box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$y - 0.15}]] \
-                [format %.3fum [expr {$x + 0.15}]] [format %.3fum [expr {$y + 0.15}]]
-            paint $metal
-        }
-        box values [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
-            [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
-        paint $via
+        paint_via $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 0.05
     }}
     # Stacked vias get 0.5 x 0.3 um pads above metal1, for the minimum area,
     # and sit on metal1 no wider than a contact strip.
@@ -408,22 +403,20 @@ proc draw_swo_tail {} {
     }}
     # Source and drain strips reach down to a track, gates reach up to one.
     set down {{x from track} {
-        upvar wire wire cut cut
-        apply $wire metal1 [expr {$x - 0.13}] [expr {$track - 0.15}] [expr {$x + 0.13}] $from
+        upvar cut cut
+        paint_rect metal1 [expr {$x - 0.13}] [expr {$track - 0.15}] [expr {$x + 0.13}] $from
         apply $cut via1 $x $track
     }}
     set up {{x from track} {
-        upvar wire wire cut cut
-        apply $wire metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$track + 0.15}]
+        upvar cut cut
+        paint_rect metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$track + 0.15}]
         apply $cut via1 $x $track
     }}
     set track {{y x1 x2} {
-        upvar wire wire
-        apply $wire metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        paint_rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }}
     set riser {{x y1 y2} {
-        upvar wire wire
-        apply $wire metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        paint_rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     }}
 
     cellname create swo_tail
@@ -452,16 +445,16 @@ proc draw_swo_tail {} {
     # Both carry the full 1.5 mA tail current, so each is metal2 and metal3
     # in parallel, 3 um and 2 um wide.
     foreach metal {metal2 metal3} {
-        apply $wire $metal 0.6 0.0 41.6 3.0
-        apply $wire $metal 0.3 3.6 41.6 5.6
+        paint_rect $metal 0.6 0.0 41.6 3.0
+        paint_rect $metal 0.3 3.6 41.6 5.6
     }
-    apply $wire via2 0.8 0.2 41.4 2.8
-    apply $wire via2 0.5 3.8 41.4 5.4
+    paint_rect via2 0.8 0.2 41.4 2.8
+    paint_rect via2 0.5 3.8 41.4 5.4
 
     # SUBSTRATE TAP
-    apply $wire psubdiff 0.3 3.6 0.8 15.0
-    apply $wire psubdiffcont 0.4 3.7 0.7 14.9
-    apply $wire metal1 0.3 3.6 0.8 15.0
+    paint_rect psubdiff 0.3 3.6 0.8 15.0
+    paint_rect psubdiffcont 0.4 3.7 0.7 14.9
+    paint_rect metal1 0.3 3.6 0.8 15.0
     foreach y {4.0 4.6 5.2 9.2} {
         apply $cut via1 0.55 $y
     }
@@ -484,20 +477,20 @@ proc draw_swo_tail {} {
     # mirror sources and dummies to VSS
     for {set j 0} {$j <= 29} {incr j} {
         set x [expr {1.32 + 1.36 * $j}]
-        apply $wire metal1 [expr {$x - 0.13}] 3.85 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
+        paint_rect metal1 [expr {$x - 0.13}] 3.85 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
         foreach y {4.0 4.6 5.2} {
             apply $cut via1 $x $y
         }
     }
     foreach k {0 28} {
         set x [expr {2.0 + 1.36 * $k}]
-        apply $wire metal1 [expr {$x - 0.13}] 3.85 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
+        paint_rect metal1 [expr {$x - 0.13}] 3.85 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
         foreach y {4.0 4.6 5.2} {
             apply $cut via1 $x $y
         }
     }
     foreach x {1.32 40.76} {
-        apply $wire metal1 [expr {$x - 0.13}] [expr {$mirror + 0.8}] [expr {$x + 0.13}] [expr {$mirror + 1.3}]
+        paint_rect metal1 [expr {$x - 0.13}] [expr {$mirror + 0.8}] [expr {$x + 0.13}] [expr {$mirror + 1.3}]
     }
 
     # mirror drains to TAIL, gates to NT, diode gates to NB
@@ -510,7 +503,7 @@ proc draw_swo_tail {} {
             }
             continue
         }
-        apply $wire metal1 [expr {$x - 0.13}] 0.45 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
+        paint_rect metal1 [expr {$x - 0.13}] 0.45 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
         foreach y {0.6 1.5 2.4} {
             apply $cut via1 $x $y
         }
@@ -601,10 +594,10 @@ proc draw_swo_tail {} {
     }
 
     # NWELL AND TAP
-    apply $wire nwell 1.3 19.19 27.3 27.35
-    apply $wire nsubdiff 1.6 26.1 27.0 27.1
-    apply $wire nsubdiffcont 1.8 26.3 26.8 26.9
-    apply $wire metal1 1.05 26.2 27.0 27.0
+    paint_rect nwell 1.3 19.19 27.3 27.35
+    paint_rect nsubdiff 1.6 26.1 27.0 27.1
+    paint_rect nsubdiffcont 1.8 26.3 26.8 26.9
+    paint_rect metal1 1.05 26.2 27.0 27.0
 
     # TRACKS BELOW THE NMOS ROW
     apply $track $t1 2.87 39.21
@@ -707,10 +700,10 @@ proc draw_swo_tail {} {
     apply $place RV3 rppd 42.97 27.11 {w 4 l 3.5 m 1 nx 1 bar 0}
 
     # guard rings joined, RV2 foot to VSS
-    apply $wire metal1 30.69 27.0 31.65 27.6
-    apply $wire metal1 33.61 15.0 34.57 15.6
-    apply $wire metal1 39.53 27.0 40.49 27.6
-    apply $wire metal1 32.4 9.35 32.86 10.0
+    paint_rect metal1 30.69 27.0 31.65 27.6
+    paint_rect metal1 33.61 15.0 34.57 15.6
+    paint_rect metal1 39.53 27.0 40.49 27.6
+    paint_rect metal1 32.4 9.35 32.86 10.0
     apply $riser 32.63 5.4 10.27
     apply $cut via2 32.63 10.12
 
@@ -718,39 +711,39 @@ proc draw_swo_tail {} {
     apply $riser 32.63 15.15 29.25
     apply $cut via2 32.63 $g1
     apply $cut via2 32.63 29.10
-    apply $wire metal3 29.56 23.87 32.78 24.17
+    paint_rect metal3 29.56 23.87 32.78 24.17
     apply $cut via2 29.71 24.02
-    apply $wire metal3 32.48 28.95 37.2 29.25
+    paint_rect metal3 32.48 28.95 37.2 29.25
     apply $cut via2 37.05 29.10
-    apply $wire metal3 36.9 24.97 37.2 29.25
-    apply $wire metal3 36.9 24.97 43.12 25.27
+    paint_rect metal3 36.9 24.97 37.2 29.25
+    paint_rect metal3 36.9 24.97 43.12 25.27
     apply $cut via2 42.97 25.12
 
     # vtop from MV1 to the RV1 head
     apply $stack 22.2 $p2 {via2 via3}
-    apply $wire metal4 22.05 18.15 29.86 18.45
-    apply $wire metal4 29.56 18.15 29.86 29.25
+    paint_rect metal4 22.05 18.15 29.86 18.45
+    paint_rect metal4 29.56 18.15 29.86 29.25
     apply $stack 29.71 29.10 {via3 via2}
 
     # vstop from MV2 to the RV3 head
     apply $stack 44.3 $p2 {via2 via3}
-    apply $wire metal4 44.15 18.15 44.45 29.25
+    paint_rect metal4 44.15 18.15 44.45 29.25
     apply $stack 44.3 29.10 {via3 via2}
 
     # vsbot from MV3 to the RV4 foot
     apply $stack 19.65 $t4 {via2 via3}
-    apply $wire metal4 19.5 9.65 37.2 10.27
+    paint_rect metal4 19.5 9.65 37.2 10.27
     apply $stack 37.05 10.12 {via3 via2}
 
     # VBN DECOUPLING
     apply $fet CV sg13_lv_nmos 22.7 28.4 10 10 1 {topc 0 botc 1}
     apply $cut via1 17.51 38.0
     apply $cut via1 27.89 38.0
-    apply $wire metal2 17.36 37.75 28.04 38.25
-    apply $wire metal1 27.76 29.0 28.73 29.6
-    apply $wire metal1 27.1 27.93 27.4 28.26
+    paint_rect metal2 17.36 37.75 28.04 38.25
+    paint_rect metal1 27.76 29.0 28.73 29.6
+    paint_rect metal1 27.1 27.93 27.4 28.26
     apply $stack 27.25 28.1 {via1 via2}
-    apply $wire metal3 27.1 27.95 32.78 28.25
+    paint_rect metal3 27.1 27.95 32.78 28.25
 
     # CAPACITORS
     # The metal5 plates reach out to via4 columns kept 0.81 um clear of the
@@ -761,43 +754,43 @@ proc draw_swo_tail {} {
     apply $place CB cap_cmim 8.6 31.6 {w 14 l 14 m 1}
 
     # bottom plates to VSS
-    apply $wire metal4 0.3 3.6 0.9 37.0
-    apply $wire via3 0.35 3.8 0.85 5.4
-    apply $wire metal5 0.2 3.6 1.0 13.0
-    apply $wire via4 0.35 3.8 0.75 12.8
-    apply $wire metal5 0.2 26.0 1.0 37.0
-    apply $wire via4 0.35 26.2 0.75 36.8
-    apply $wire metal5 21.3 3.6 22.0 5.6
-    apply $wire metal4 21.3 3.6 21.9 5.6
-    apply $wire via4 21.4 3.8 21.75 5.4
-    apply $wire via3 21.4 3.8 21.8 5.4
+    paint_rect metal4 0.3 3.6 0.9 37.0
+    paint_rect via3 0.35 3.8 0.85 5.4
+    paint_rect metal5 0.2 3.6 1.0 13.0
+    paint_rect via4 0.35 3.8 0.75 12.8
+    paint_rect metal5 0.2 26.0 1.0 37.0
+    paint_rect via4 0.35 26.2 0.75 36.8
+    paint_rect metal5 21.3 3.6 22.0 5.6
+    paint_rect metal4 21.3 3.6 21.9 5.6
+    paint_rect via4 21.4 3.8 21.75 5.4
+    paint_rect via3 21.4 3.8 21.8 5.4
 
     # CT top plate to TAIL
-    apply $wire metal6 9.0 0.2 20.1 2.8
-    apply $wire metal5 18.0 0.4 19.9 2.6
-    apply $wire metal4 18.0 0.4 19.9 2.6
-    apply $wire via5 18.2 0.6 19.7 2.4
-    apply $wire via4 18.2 0.6 19.7 2.4
-    apply $wire via3 18.2 0.6 19.7 2.4
+    paint_rect metal6 9.0 0.2 20.1 2.8
+    paint_rect metal5 18.0 0.4 19.9 2.6
+    paint_rect metal4 18.0 0.4 19.9 2.6
+    paint_rect via5 18.2 0.6 19.7 2.4
+    paint_rect via4 18.2 0.6 19.7 2.4
+    paint_rect via3 18.2 0.6 19.7 2.4
 
     # CT2 top plate to ntst
-    apply $wire metal6 23.2 9.5 26.0 14.9
-    apply $wire metal5 23.6 12.2 25.6 14.6
-    apply $wire metal4 23.6 12.2 25.6 14.6
-    apply $wire via5 23.9 12.5 25.3 14.3
-    apply $wire via4 23.8 12.4 25.4 14.4
-    apply $wire metal4 14.0 13.15 25.6 13.45
+    paint_rect metal6 23.2 9.5 26.0 14.9
+    paint_rect metal5 23.6 12.2 25.6 14.6
+    paint_rect metal4 23.6 12.2 25.6 14.6
+    paint_rect via5 23.9 12.5 25.3 14.3
+    paint_rect via4 23.8 12.4 25.4 14.4
+    paint_rect metal4 14.0 13.15 25.6 13.45
     apply $riser 14.15 13.15 17.25
     apply $cut via3 14.15 13.3
     apply $cut via2 14.15 $p4
 
     # CB top plate to nbst
-    apply $wire metal6 14.5 24.2 19.1 27.2
-    apply $wire metal5 16.8 24.5 18.8 26.9
-    apply $wire metal4 16.8 24.5 18.8 26.9
-    apply $wire via5 17.1 24.9 18.5 26.5
-    apply $wire via4 17.0 24.7 18.6 26.7
-    apply $wire metal4 6.85 24.6 18.8 25.2
+    paint_rect metal6 14.5 24.2 19.1 27.2
+    paint_rect metal5 16.8 24.5 18.8 26.9
+    paint_rect metal4 16.8 24.5 18.8 26.9
+    paint_rect via5 17.1 24.9 18.5 26.5
+    paint_rect via4 17.0 24.7 18.6 26.7
+    paint_rect metal4 6.85 24.6 18.8 25.2
     apply $riser 7.0 17.55 25.05
     apply $cut via2 7.0 $p3
     apply $cut via3 7.0 24.9
@@ -875,13 +868,6 @@ proc draw_swo_bank {} {
     set gate_line_y 5.0                 ;# Metal3 channel, gates below bit_b
     set bit_line_y 7.5
 
-    # Paint one rectangle, corners in any order
-    set rect {{layer xa ya xb yb} {
-        box [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] \
-            [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
-        paint $layer
-    }}
-
     # DEVICE MASTERS
     # diffcov 0 leaves the switch one contact a strip and no vias. Its strips
     # are wired in the top cell, so side_a and side_b leave on opposite sides
@@ -926,55 +912,55 @@ proc draw_swo_bank {} {
 
         # four-strip node up to Metal2, over the gate bar and out
         foreach dy {-1.53 -0.51 0.51 1.53} {
-            apply $rect m1 [expr {-0.175 * $f}] [expr {$y + $dy - 0.13}] \
+            paint_rect m1 [expr {-0.175 * $f}] [expr {$y + $dy - 0.13}] \
                 [expr {0.175 * $f}] [expr {$y + $dy + 0.13}]
-            apply $rect via1 [expr {-0.08 * $f}] [expr {$y + $dy - 0.1}] \
+            paint_rect via1 [expr {-0.08 * $f}] [expr {$y + $dy - 0.1}] \
                 [expr {0.12 * $f}] [expr {$y + $dy + 0.1}]
-            apply $rect m2 [expr {-($half_finger + 0.65) * $f}] [expr {$y + $dy - 0.1}] \
+            paint_rect m2 [expr {-($half_finger + 0.65) * $f}] [expr {$y + $dy - 0.1}] \
                 [expr {0.17 * $f}] [expr {$y + $dy + 0.1}]
         }
-        apply $rect m2 [expr {-($half_finger + 0.65) * $f}] [expr {$y - 1.63}] \
+        paint_rect m2 [expr {-($half_finger + 0.65) * $f}] [expr {$y - 1.63}] \
             [expr {-($half_finger + 0.45) * $f}] [expr {$y + 1.63}]
-        apply $rect m2 [expr {-($half_finger + 0.65) * $f}] [expr {$y - 0.1}] \
+        paint_rect m2 [expr {-($half_finger + 0.65) * $f}] [expr {$y - 0.1}] \
             [expr {-$head_x * $f}] [expr {$y + 0.1}]
 
         # five-strip node on Metal1 to the other side
         foreach dy {-2.04 -1.02 0 1.02 2.04} {
-            apply $rect m1 [expr {0.015 * $f}] [expr {$y + $dy - 0.13}] \
+            paint_rect m1 [expr {0.015 * $f}] [expr {$y + $dy - 0.13}] \
                 [expr {($half_finger + 0.68) * $f}] [expr {$y + $dy + 0.13}]
         }
-        apply $rect m1 [expr {($half_finger + 0.43) * $f}] [expr {$y - 2.17}] \
+        paint_rect m1 [expr {($half_finger + 0.43) * $f}] [expr {$y - 2.17}] \
             [expr {($half_finger + 0.68) * $f}] [expr {$y + 2.17}]
-        apply $rect via1 [expr {($half_finger + 0.455) * $f}] [expr {$y - 0.1}] \
+        paint_rect via1 [expr {($half_finger + 0.455) * $f}] [expr {$y - 0.1}] \
             [expr {($half_finger + 0.655) * $f}] [expr {$y + 0.1}]
-        apply $rect m2 [expr {($half_finger + 0.4) * $f}] [expr {$y - 0.1}] \
+        paint_rect m2 [expr {($half_finger + 0.4) * $f}] [expr {$y - 0.1}] \
             [expr {$head_x * $f}] [expr {$y + 0.1}]
 
         # gate lane out to the track on its own side
         set x_gate [expr {-($gate_track_x + $gate_track_pitch * $bit) * $f}]
         set y_lane [expr {($y + [lindex $row_y [expr {$row + 1}]]) / 2}]
         set x_bar [expr {-($half_finger + 0.125) * $f}]
-        apply $rect m1 [expr {$x_bar - 0.08}] [expr {$y + 0.9}] \
+        paint_rect m1 [expr {$x_bar - 0.08}] [expr {$y + 0.9}] \
             [expr {$x_bar + 0.08}] [expr {$y_lane + 0.1}]
-        apply $rect m1 [expr {$x_bar - 0.08 * $f}] [expr {$y_lane - 0.1}] $x_gate [expr {$y_lane + 0.1}]
-        apply $rect m1 [expr {$x_gate - 0.15}] [expr {$y_lane - 0.13}] \
+        paint_rect m1 [expr {$x_bar - 0.08 * $f}] [expr {$y_lane - 0.1}] $x_gate [expr {$y_lane + 0.1}]
+        paint_rect m1 [expr {$x_gate - 0.15}] [expr {$y_lane - 0.13}] \
             [expr {$x_gate + 0.15}] [expr {$y_lane + 0.13}]
         foreach layer {m2 m3} {
-            apply $rect $layer [expr {$x_gate - 0.13}] [expr {$y_lane - 0.28}] \
+            paint_rect $layer [expr {$x_gate - 0.13}] [expr {$y_lane - 0.28}] \
                 [expr {$x_gate + 0.13}] [expr {$y_lane + 0.28}]
         }
         foreach layer {via1 via2 via3} {
-            apply $rect $layer [expr {$x_gate - 0.1}] [expr {$y_lane - 0.1}] \
+            paint_rect $layer [expr {$x_gate - 0.1}] [expr {$y_lane - 0.1}] \
                 [expr {$x_gate + 0.1}] [expr {$y_lane + 0.1}]
         }
 
         # substrate tap in the same gap, its lane out to the other side
         set x_tap [expr {$tap_x * $f}]
-        apply $rect psd [expr {0.13 * $f}] [expr {$y_lane - 0.26}] \
+        paint_rect psd [expr {0.13 * $f}] [expr {$y_lane - 0.26}] \
             [expr {0.65 * $f}] [expr {$y_lane + 0.26}]
-        apply $rect psc [expr {0.3 * $f}] [expr {$y_lane - 0.08}] \
+        paint_rect psc [expr {0.3 * $f}] [expr {$y_lane - 0.08}] \
             [expr {0.46 * $f}] [expr {$y_lane + 0.08}]
-        apply $rect m1 [expr {0.25 * $f}] [expr {$y_lane - 0.1}] $x_tap [expr {$y_lane + 0.1}]
+        paint_rect m1 [expr {0.25 * $f}] [expr {$y_lane - 0.1}] $x_tap [expr {$y_lane + 0.1}]
 
         # VSS shield below the next row's plates
         # An off unit's side nodes float and would couple to the next unit's
@@ -982,16 +968,16 @@ proc draw_swo_bank {} {
         # a shield, which keeps the units equal. It drops to the tap lane.
         if {$row < 31} {
             set x_shield [expr {($cap_x + $plate_half + 0.55) * $f}]
-            apply $rect m5 [expr {-($cap_x + $plate_half + 0.2) * $f}] [expr {$y_lane - $shield_width / 2}] \
+            paint_rect m5 [expr {-($cap_x + $plate_half + 0.2) * $f}] [expr {$y_lane - $shield_width / 2}] \
                 [expr {$x_shield + 0.13 * $f}] [expr {$y_lane + $shield_width / 2}]
-            apply $rect m1 [expr {$x_shield - 0.15}] [expr {$y_lane - 0.13}] \
+            paint_rect m1 [expr {$x_shield - 0.15}] [expr {$y_lane - 0.13}] \
                 [expr {$x_shield + 0.15}] [expr {$y_lane + 0.13}]
             foreach layer {m2 m3 m4 m5} {
-                apply $rect $layer [expr {$x_shield - 0.13}] [expr {$y_lane - 0.28}] \
+                paint_rect $layer [expr {$x_shield - 0.13}] [expr {$y_lane - 0.28}] \
                     [expr {$x_shield + 0.13}] [expr {$y_lane + 0.28}]
             }
             foreach layer {via1 via2 via3 via4} {
-                apply $rect $layer [expr {$x_shield - 0.1}] [expr {$y_lane - 0.1}] \
+                paint_rect $layer [expr {$x_shield - 0.1}] [expr {$y_lane - 0.1}] \
                     [expr {$x_shield + 0.1}] [expr {$y_lane + 0.1}]
             }
         }
@@ -999,27 +985,27 @@ proc draw_swo_bank {} {
             # stack on the inner resistor head, up to a Metal5 strip into the plate
             set xh [expr {$head_x * $side}]
             foreach layer {m3 m4} {
-                apply $rect $layer [expr {$xh - 0.2}] [expr {$y - 0.2}] \
+                paint_rect $layer [expr {$xh - 0.2}] [expr {$y - 0.2}] \
                     [expr {$xh + 0.2}] [expr {$y + 0.2}]
             }
             foreach layer {via2 via3 via4} {
-                apply $rect $layer [expr {$xh - 0.1}] [expr {$y - 0.1}] \
+                paint_rect $layer [expr {$xh - 0.1}] [expr {$y - 0.1}] \
                     [expr {$xh + 0.1}] [expr {$y + 0.1}]
             }
-            apply $rect m5 [expr {$xh - 0.2 * $side}] [expr {$y - 0.2}] \
+            paint_rect m5 [expr {$xh - 0.2 * $side}] [expr {$y - 0.2}] \
                 [expr {($cap_x - $plate_half + 0.3) * $side}] [expr {$y + 0.2}]
 
             # outer resistor head to its bit_b track
             # The PCell's end pad on Metal2 is under the minimum area, so it is widened.
             set xo [expr {($res_x + 4.24) * $side}]
             set x_track [expr {($bit_track_x + $bit_track_pitch * $bit) * $side}]
-            apply $rect m2 [expr {$xo - 0.25}] [expr {$y - 0.18}] \
+            paint_rect m2 [expr {$xo - 0.25}] [expr {$y - 0.18}] \
                 [expr {$xo + 0.25}] [expr {$y + 0.18}]
-            apply $rect via2 [expr {$xo - 0.1}] [expr {$y - 0.1}] \
+            paint_rect via2 [expr {$xo - 0.1}] [expr {$y - 0.1}] \
                 [expr {$xo + 0.1}] [expr {$y + 0.1}]
-            apply $rect m3 [expr {$xo - 0.15 * $side}] [expr {$y - 0.1}] \
+            paint_rect m3 [expr {$xo - 0.15 * $side}] [expr {$y - 0.1}] \
                 [expr {$x_track + 0.15 * $side}] [expr {$y + 0.1}]
-            apply $rect via2 [expr {$x_track - 0.1}] [expr {$y - 0.1}] \
+            paint_rect via2 [expr {$x_track - 0.1}] [expr {$y - 0.1}] \
                 [expr {$x_track + 0.1}] [expr {$y + 0.1}]
         }
     }
@@ -1033,11 +1019,11 @@ proc draw_swo_bank {} {
             getcell $cap child 0 0 parent [expr {$cap_x * $side}] $y
             identify dummy_${row}_[expr {$side > 0 ? "n" : "p"}]
             set x_via [expr {$cap_x + $plate_half + 0.18}]
-            apply $rect m5 [expr {($cap_x + $plate_half) * $side}] [expr {$y - 0.5}] \
+            paint_rect m5 [expr {($cap_x + $plate_half) * $side}] [expr {$y - 0.5}] \
                 [expr {($x_via + 0.8) * $side}] [expr {$y + 0.5}]
-            apply $rect via5 [expr {$x_via * $side}] [expr {$y - 0.31}] \
+            paint_rect via5 [expr {$x_via * $side}] [expr {$y - 0.31}] \
                 [expr {($x_via + 0.62) * $side}] [expr {$y + 0.31}]
-            apply $rect m6 [expr {($cap_x - 0.95) * $side}] [expr {$y - 1.15}] \
+            paint_rect m6 [expr {($cap_x - 0.95) * $side}] [expr {$y - 1.15}] \
                 [expr {($x_via + 0.94) * $side}] [expr {$y + 1.15}]
         }
     }
@@ -1047,7 +1033,7 @@ proc draw_swo_bank {} {
     # Each capacitor draws its own TopMetal1 over its top plate. Over the gaps
     # the bus faces the shields and the substrate, so it is kept narrow there.
     foreach side {-1 1} {
-        apply $rect m6 [expr {($cap_x - 0.82) * $side}] [expr {$row_base - 1.15}] \
+        paint_rect m6 [expr {($cap_x - 0.82) * $side}] [expr {$row_base - 1.15}] \
             [expr {($cap_x + 0.82) * $side}] $cell_top
     }
 
@@ -1056,11 +1042,11 @@ proc draw_swo_bank {} {
     foreach side {-1 1} {
         set x0 [expr {($tap_x - 0.15) * $side}]
         set x1 [expr {($tap_x + 0.15) * $side}]
-        apply $rect psd $x0 [expr {$y_n + 0.65}] $x1 [expr {$last_lane_y + 0.2}]
-        apply $rect m1 $x0 [expr {$y_n + 0.6}] $x1 [expr {$last_lane_y + 0.2}]
-        apply $rect psc [expr {($tap_x - 0.08) * $side}] [expr {$y_n + 0.72}] \
+        paint_rect psd $x0 [expr {$y_n + 0.65}] $x1 [expr {$last_lane_y + 0.2}]
+        paint_rect m1 $x0 [expr {$y_n + 0.6}] $x1 [expr {$last_lane_y + 0.2}]
+        paint_rect psc [expr {($tap_x - 0.08) * $side}] [expr {$y_n + 0.72}] \
             [expr {($tap_x + 0.08) * $side}] [expr {$last_lane_y + 0.13}]
-        apply $rect m1 [expr {9.0 * $side}] [expr {$y_n + 0.6}] $x1 [expr {$y_n + 1.0}]
+        paint_rect m1 [expr {9.0 * $side}] [expr {$y_n + 0.6}] $x1 [expr {$y_n + 1.0}]
     }
 
     # ARRAY TRACKS
@@ -1070,10 +1056,10 @@ proc draw_swo_bank {} {
     for {set bit 0} {$bit < 5} {incr bit} {
         foreach side {-1 1} {
             set x_gate [expr {($gate_track_x + $gate_track_pitch * $bit) * $side}]
-            apply $rect m4 [expr {$x_gate - 0.1}] [expr {$gate_line_y + 0.5 * $bit - 0.15}] \
+            paint_rect m4 [expr {$x_gate - 0.1}] [expr {$gate_line_y + 0.5 * $bit - 0.15}] \
                 [expr {$x_gate + 0.1}] [expr {$last_lane_y + 0.25}]
             set x_track [expr {($bit_track_x + $bit_track_pitch * $bit) * $side}]
-            apply $rect m2 [expr {$x_track - 0.1}] [expr {$bit_line_y + 0.5 * $bit - 0.15}] \
+            paint_rect m2 [expr {$x_track - 0.1}] [expr {$bit_line_y + 0.5 * $bit - 0.15}] \
                 [expr {$x_track + 0.1}] [expr {$last_unit_y + 0.15}]
         }
     }
@@ -1081,19 +1067,19 @@ proc draw_swo_bank {} {
     # DRIVERS
     # Two inverters a bit, B to biti_b to gatei, PMOS row below the NMOS row.
     set driver_end [expr {$driver_x + 4 * 4.0 + 1.6}]
-    apply $rect nwell [expr {$driver_x - 1.6}] [expr {$y_p - 1.45}] \
+    paint_rect nwell [expr {$driver_x - 1.6}] [expr {$y_p - 1.45}] \
         [expr {$driver_end + 1.0}] [expr {$y_p + 0.6}]
-    apply $rect nsd [expr {$driver_x - 1.2}] [expr {$y_p - 1.15}] \
+    paint_rect nsd [expr {$driver_x - 1.2}] [expr {$y_p - 1.15}] \
         [expr {$driver_end + 0.7}] [expr {$y_p - 0.85}]
-    apply $rect nsc [expr {$driver_x - 1.13}] [expr {$y_p - 1.08}] \
+    paint_rect nsc [expr {$driver_x - 1.13}] [expr {$y_p - 1.08}] \
         [expr {$driver_end + 0.63}] [expr {$y_p - 0.92}]
-    apply $rect m1 [expr {$driver_x - 1.3}] [expr {$y_p - 1.2}] \
+    paint_rect m1 [expr {$driver_x - 1.3}] [expr {$y_p - 1.2}] \
         [expr {$driver_end + 0.8}] [expr {$y_p - 0.8}]
-    apply $rect psd [expr {$driver_x - 1.2}] [expr {$y_n + 0.65}] \
+    paint_rect psd [expr {$driver_x - 1.2}] [expr {$y_n + 0.65}] \
         [expr {$driver_end + 0.7}] [expr {$y_n + 0.95}]
-    apply $rect psc [expr {$driver_x - 1.13}] [expr {$y_n + 0.72}] \
+    paint_rect psc [expr {$driver_x - 1.13}] [expr {$y_n + 0.72}] \
         [expr {$driver_end + 0.63}] [expr {$y_n + 0.88}]
-    apply $rect m1 [expr {$driver_x - 1.3}] [expr {$y_n + 0.6}] \
+    paint_rect m1 [expr {$driver_x - 1.3}] [expr {$y_n + 0.6}] \
         [expr {$driver_end + 0.8}] [expr {$y_n + 1.0}]
 
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -1109,53 +1095,53 @@ proc draw_swo_bank {} {
             identify mn_${bit}_$stage
 
             # common gate, left diffusions to the rails
-            apply $rect m1 [expr {$x - 0.08}] [expr {$y_p + 0.345}] \
+            paint_rect m1 [expr {$x - 0.08}] [expr {$y_p + 0.345}] \
                 [expr {$x + 0.08}] [expr {$y_n - 0.195}]
-            apply $rect m1 [expr {$x - 0.405}] [expr {$y_p - 0.9}] \
+            paint_rect m1 [expr {$x - 0.405}] [expr {$y_p - 0.9}] \
                 [expr {$x - 0.105}] [expr {$y_p - 0.3}]
-            apply $rect m1 [expr {$x - 0.405}] [expr {$y_n + 0.15}] \
+            paint_rect m1 [expr {$x - 0.405}] [expr {$y_n + 0.15}] \
                 [expr {$x - 0.105}] [expr {$y_n + 0.7}]
 
             # The NMOS drain Metal1 is under the minimum area and can only grow upwards.
-            apply $rect m1 [expr {$x + 0.105}] [expr {$y_n - 0.01}] \
+            paint_rect m1 [expr {$x + 0.105}] [expr {$y_n - 0.01}] \
                 [expr {$x + 0.405}] [expr {$y_n + 0.38}]
 
             # output up to the Metal3 channel
             set y_line [expr {$stage == 0 ? $y_bit_line : $y_gate_line}]
-            apply $rect m2 [expr {$x + 0.155}] [expr {$y_p - 0.365}] \
+            paint_rect m2 [expr {$x + 0.155}] [expr {$y_p - 0.365}] \
                 [expr {$x + 0.355}] [expr {$y_line + 0.15}]
-            apply $rect via2 [expr {$x + 0.155}] [expr {$y_line - 0.1}] \
+            paint_rect via2 [expr {$x + 0.155}] [expr {$y_line - 0.1}] \
                 [expr {$x + 0.355}] [expr {$y_line + 0.1}]
         }
 
         # B input from the bottom edge
-        apply $rect m2 [expr {$x_in - 0.9}] 0 [expr {$x_in - 0.7}] [expr {$y_p + 1.15}]
-        apply $rect via1 [expr {$x_in - 0.9}] [expr {$y_p + 0.9}] \
+        paint_rect m2 [expr {$x_in - 0.9}] 0 [expr {$x_in - 0.7}] [expr {$y_p + 1.15}]
+        paint_rect via1 [expr {$x_in - 0.9}] [expr {$y_p + 0.9}] \
             [expr {$x_in - 0.7}] [expr {$y_p + 1.1}]
-        apply $rect m1 [expr {$x_in - 0.95}] [expr {$y_p + 0.895}] \
+        paint_rect m1 [expr {$x_in - 0.95}] [expr {$y_p + 0.895}] \
             [expr {$x_in + 0.08}] [expr {$y_p + 1.105}]
 
         # bit_b into the second stage
-        apply $rect m2 [expr {$x_in + 0.155}] [expr {$y_p + 0.9}] \
+        paint_rect m2 [expr {$x_in + 0.155}] [expr {$y_p + 0.9}] \
             [expr {$x_in + 0.75}] [expr {$y_p + 1.1}]
-        apply $rect via1 [expr {$x_in + 0.5}] [expr {$y_p + 0.9}] \
+        paint_rect via1 [expr {$x_in + 0.5}] [expr {$y_p + 0.9}] \
             [expr {$x_in + 0.7}] [expr {$y_p + 1.1}]
-        apply $rect m1 [expr {$x_in + 0.45}] [expr {$y_p + 0.895}] \
+        paint_rect m1 [expr {$x_in + 0.45}] [expr {$y_p + 0.895}] \
             [expr {$x_in + 1.68}] [expr {$y_p + 1.105}]
 
         # CHANNEL
         set x_track [expr {$bit_track_x + $bit_track_pitch * $bit}]
-        apply $rect m3 [expr {-$x_track - 0.15}] [expr {$y_bit_line - 0.1}] \
+        paint_rect m3 [expr {-$x_track - 0.15}] [expr {$y_bit_line - 0.1}] \
             [expr {$x_track + 0.15}] [expr {$y_bit_line + 0.1}]
         foreach side {-1 1} {
-            apply $rect via2 [expr {$side * $x_track - 0.1}] [expr {$y_bit_line - 0.1}] \
+            paint_rect via2 [expr {$side * $x_track - 0.1}] [expr {$y_bit_line - 0.1}] \
                 [expr {$side * $x_track + 0.1}] [expr {$y_bit_line + 0.1}]
         }
         set x_gate [expr {$gate_track_x + $gate_track_pitch * $bit}]
-        apply $rect m3 [expr {-$x_gate - 0.15}] [expr {$y_gate_line - 0.1}] \
+        paint_rect m3 [expr {-$x_gate - 0.15}] [expr {$y_gate_line - 0.1}] \
             [expr {$x_gate + 0.15}] [expr {$y_gate_line + 0.1}]
         foreach side {-1 1} {
-            apply $rect via3 [expr {$side * $x_gate - 0.1}] [expr {$y_gate_line - 0.1}] \
+            paint_rect via3 [expr {$side * $x_gate - 0.1}] [expr {$y_gate_line - 0.1}] \
                 [expr {$side * $x_gate + 0.1}] [expr {$y_gate_line + 0.1}]
         }
     }
