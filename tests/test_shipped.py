@@ -59,5 +59,5 @@ def test_shipped_model_is_not_stale(tmp_path):
                    cwd=ROOT, check=True, capture_output=True, text=True)
     committed = json.loads(SHIPPED.read_text())
     rebuilt = json.loads(fresh.read_text())
-    assert rebuilt["c_fixed"] == pytest.approx(committed["c_fixed"], rel=1e-6)
-    assert rebuilt["c_bits"] == pytest.approx(committed["c_bits"], rel=1e-6)
+    assert rebuilt["c_fixed"] == pytest.approx(committed["c_fixed"], rel=1e-6, abs=0.0)
+    assert rebuilt["c_bits"] == pytest.approx(committed["c_bits"], rel=1e-6, abs=0.0)
