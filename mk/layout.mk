@@ -34,6 +34,8 @@ $(EXTRACTED) &: $(LAYOUT_GDS) $(LAYOUT_CELLS:%=$(BUILD)/cells/%.spice)
 	signoff extract signoff/laotaperosc.toml $(LAYOUT_CELLS) > $(BUILD)/layout/extract.log 2>&1 \
 	    || { cat $(BUILD)/layout/extract.log; exit 1; }
 
-# Regenerates the shipped typical model, which is committed.
+# Regenerates the shipped typical model, which is committed. MODEL_OUT writes it
+# elsewhere, as the staleness test does.
+MODEL_OUT ?= laotaperosc/shipped_model.json
 model: $(MODEL_CELLS)
-	$(PYTHON) scripts/make_model.py --cells $(MODEL_CELLS) -o laotaperosc/shipped_model.json
+	$(PYTHON) scripts/make_model.py --cells $(MODEL_CELLS) -o $(MODEL_OUT)

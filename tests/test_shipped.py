@@ -10,9 +10,6 @@ from laotaperosc import model, trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SHIPPED = ROOT / "laotaperosc/shipped_model.json"
-# The drawn cells enter as their extraction, the buffer as its schematic.
-CELLS = [ROOT / "build/extracted" / f"{name}.spice" for name in ("swo_pair", "swo_tail", "swo_bank")] + [
-    ROOT / "build/cells/swo_buf.spice"]
 
 
 def deck_param(deck, name):
@@ -53,9 +50,9 @@ def test_reference_code_is_near_target(shipped):
 
 
 def test_shipped_model_is_not_stale(tmp_path):
-    subprocess.run(["make", "cells", "extracted"], cwd=ROOT, check=True, capture_output=True)
+    # The build's own model target, with the cells it names, writes a fresh copy.
     fresh = tmp_path / "model.json"
-    subprocess.run([sys.executable, "scripts/make_model.py", "--cells", *map(str, CELLS), "-o", str(fresh)],
+    subprocess.run(["make", "model", f"MODEL_OUT={fresh}", f"PYTHON={sys.executable}"],
                    cwd=ROOT, check=True, capture_output=True, text=True)
     committed = json.loads(SHIPPED.read_text())
     rebuilt = json.loads(fresh.read_text())
