@@ -101,5 +101,6 @@ and 7 to 8 for each of the eleven trim runs, about 165 core-minutes in all, so o
 | benches | ngspice decks and their measurement scripts |
 | laotaperosc | line math, measurements, frequency model and trim procedure |
 | scripts | generators (ladders, model, sequencer netlist), the GDS resistor-layer fix and the layout pictures |
+| signoff | sign-off configurations of the macro and of each drawn cell, the copy of the locked limits, the open rows, and in drawn/ the corners the cell configurations share |
 | sweeps | configurations for the crossing, mismatch and reltol runs outside CI |
 | doc | design review, design notes and layout pictures |
