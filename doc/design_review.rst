@@ -383,7 +383,7 @@ Review of the drawn core's budgets
        for the wake on a reduced core.
      - costs the CI aim
      - In the clean-clone CI run the extracted wake took 12 minutes a corner and the
-       tune bench 15, each corner as its own job, and CI 1775 s on 8 cores.
+       tune bench 15, each corner as its own job, and CI 1744 s on 8 cores.
      - .ci/run's own print
 
 Review items of the class-C work
@@ -415,7 +415,7 @@ Review items of the class-C work
      - 0.575, 0.567 and 0.570 at slow, typical and fast (aim 0.6, open).
      - wake, extracted, sign-off run
    * - CI wall time
-     - 1775 s on 8 cores on a clean clone with an empty HOME (aim 20 minutes, open).
+     - 1744 s on 8 cores on a clean clone with an empty HOME (aim 20 minutes, open).
        The README quotes it.
      - .ci/run
    * - Stale figures

@@ -84,9 +84,9 @@ signed off.
 `.ci/run` runs the build, the tests and the sign-off, and prints the open rows. Longer
 runs stay outside CI: `make crossings`, `make wake-mismatch` and `make wake-reltol`,
 whose results (on the schematic core, before it was drawn) are in doc/design_notes.md.
-`.ci/run` on a clean clone with an empty HOME printed "CI wall time: 1775 s" on 8
+`.ci/run` on a clean clone with an empty HOME printed "CI wall time: 1744 s" on 8
 cores (extracted core), against the 20 minutes the work aimed for; the macro's
-sign-off took 1628 s of it. Its jobs took 15 minutes a corner for tune, 12 for wake
+sign-off took 1605 s of it. Its jobs took 15 minutes a corner for tune, 12 for wake
 and 7 to 8 for each of the eleven trim runs, about 165 core-minutes in all, so on a
 2-core machine the run is estimated at about 90 minutes (not run there).
 
