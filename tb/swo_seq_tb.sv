@@ -5,7 +5,13 @@ module swo_seq_tb;
   localparam int CORE_CYCLES = 1;
   localparam int READY_CYCLES = 4;
   localparam real PERIOD = 4.0;  // 250 MHz
-  localparam real LAUNCH = 0.3;  // en and rst_n move this long after a clock edge
+  localparam real LAUNCH = 0.3;  // en moves this long after a clock edge
+  localparam real SETTLE = 5.4;  // core_en to a settled LO, slowest extracted wake
+  localparam real RESET_CHECK = 0.1;  // rst_n fall to the reset test
+  localparam int OFFSETS = 6;  // points within the period where rst_n moves
+  localparam int RANDOM_TRIALS = 300;
+  localparam int DEFAULT_SEED = 1;
+  localparam int EDGE_LIMIT = 7000;  // above the longest run any seed can draw
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -18,7 +24,11 @@ module swo_seq_tb;
   int run = 0;
   bit was_reset = 1'b0;
   int passed = 0, failed = 0, unknown_outputs = 0;
+  int resets = 0;
   int first;
+  int seed;
+  int trials[4];  // short pulse, drop before ready, full wake, reset
+  int pulse_lengths[1:READY_CYCLES];
 
   swo_seq #(
     .CORE_CYCLES(CORE_CYCLES),
@@ -46,25 +56,60 @@ module swo_seq_tb;
   always @(negedge bias_hold) hold_fall = cycle;
   always @(negedge ready) ready_fall = cycle;
 
+  // ANALOG WAKE MODEL
+  // The LO counts as settled once core_en has stayed high for SETTLE.
+  logic settled = 1'b0;
+
+  always begin
+    wait (core_en === 1'b1);
+    fork
+      #(SETTLE) settled = 1'b1;
+      wait (core_en !== 1'b1);
+    join_any
+    disable fork;
+    wait (core_en !== 1'b1);
+    settled = 1'b0;
+  end
+
+  always @(posedge ready) check(settled, "ready rose before the LO settled");
+
   // REFERENCE MODEL
   // run counts the edges in a row that saw en high and reset released.
   always @(posedge clk) run = (rst_n && en) ? run + 1 : 0;
-  always @(negedge rst_n) begin
-    run = 0;
-    was_reset = 1'b1;
-  end
 
-  // Outputs are compared mid-cycle, away from every edge the bench drives. X and Z
-  // are found by reduction XOR because Icarus 13 gives $isunknown of a concatenation as 1.
+  // Outputs are compared mid-cycle, away from every edge the bench drives.
   always @(negedge clk)
     if (was_reset) begin
-      if ((^{bias_en, core_en, bias_hold, ready}) === 1'bx) unknown_outputs++;
+      unknown_outputs += unknown_count();
       check({bias_en, core_en, bias_hold, ready} ===
                {run >= 1, run >= 1 + CORE_CYCLES, run >= 1 && run <= 1 + CORE_CYCLES,
                 run >= 1 + READY_CYCLES},
              $sformatf("outputs %b%b%b%b after %0d enabled edges",
                        bias_en, core_en, bias_hold, ready, run));
+      check(ready !== 1'b1 || settled, "ready high before the LO settled");
     end
+
+  // RESET TEST
+  // Every fall of rst_n, the first one from X included, must clear all four outputs at once.
+  always @(negedge rst_n) begin
+    run = 0;
+    was_reset = 1'b1;
+    resets++;
+    #(RESET_CHECK);
+    unknown_outputs += unknown_count();
+    check({bias_en, core_en, bias_hold, ready} === 4'b0000,
+           $sformatf("outputs %b%b%b%b under reset", bias_en, core_en, bias_hold, ready));
+  end
+
+  // Single bits are tested one at a time because Icarus 13 gives $isunknown of a
+  // concatenation as 1.
+  function automatic int unknown_count();
+    logic [3:0] outputs = {bias_en, core_en, bias_hold, ready};
+    int count = 0;
+    foreach (outputs[i])
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count++;
+    return count;
+  endfunction
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -73,6 +118,15 @@ module swo_seq_tb;
       $display("FAIL at %.1f ns, edge %0d: %s", $realtime, cycle, what);
     end
   endtask
+
+  function automatic int pick(input int low, input int high);
+    return $dist_uniform(seed, low, high);
+  endfunction
+
+  // Both edges are avoided, where the bench and the DUT would race.
+  function automatic real offset(input int index);
+    return LAUNCH + 0.7 * index;
+  endfunction
 
   // Every step starts LAUNCH after an edge, where cycle is settled.
   task automatic after_edge(input int edge_number);
@@ -127,7 +181,35 @@ module swo_seq_tb;
                      bias_fall, core_fall, ready_fall, edge_clear));
   endtask
 
+  // en high for exactly length edges, then low for one to three.
+  task automatic pulse(input int length);
+    int edge_one;
+    raise_en(edge_one);
+    after_edge(edge_one + length - 1);
+    en = 1'b0;
+    after_edge(cycle + pick(1, 3));
+  endtask
+
+  // rst_n falls after phase enabled edges and is held across hold edges. With keep_en
+  // set, en stays high through the release and the wake must run to ready again.
+  task automatic reset_trial(input int phase, input int fall, input int rise, input int hold,
+                             input bit keep_en);
+    int edge_one;
+    raise_en(edge_one);
+    after_edge(edge_one + phase - 1);
+    #(offset(fall) - LAUNCH) rst_n = 1'b0;
+    after_edge(cycle + hold);
+    en = keep_en;
+    #(offset(rise) - LAUNCH) rst_n = 1'b1;
+    after_edge(cycle + (keep_en ? READY_CYCLES + 2 : 1));
+    en = 1'b0;
+    after_edge(cycle + pick(1, 3));
+  endtask
+
   initial begin
+    if (!$value$plusargs("seed=%d", seed)) seed = DEFAULT_SEED;
+    $display("random seed %0d", seed);
+
     // POWER-UP RESET
     // The first reset lands between edges to prove the asynchronous clear from X.
     #1.0 rst_n = 1'b0;
@@ -200,9 +282,42 @@ module swo_seq_tb;
     check({bias_en, core_en, bias_hold, ready} === 4'b0000, "outputs rose with en low");
     raise_en(first);
     check_rises(first, "wake after reset");
+    en = 1'b0;
+    after_edge(cycle + 2);
+
+    // RESET AT EVERY PHASE
+    // rst_n falls after 0 to READY_CYCLES + 1 enabled edges, at every offset in the period.
+    for (int phase = 0; phase <= READY_CYCLES + 1; phase++)
+      for (int fall = 0; fall < OFFSETS; fall++)
+        reset_trial(phase, fall, pick(0, OFFSETS - 1), pick(1, 3), pick(0, 1));
+
+    // RANDOM EN AND RST_N
+    repeat (RANDOM_TRIALS) begin
+      int kind, length;
+      kind = pick(0, 3);
+      trials[kind]++;
+      case (kind)
+        0: begin
+          length = pick(1, READY_CYCLES - 1);
+          pulse_lengths[length]++;
+          pulse(length);
+        end
+        1: pulse(READY_CYCLES);
+        2: pulse(pick(READY_CYCLES + 1, READY_CYCLES + 6));
+        default: reset_trial(pick(0, READY_CYCLES + 1), pick(0, OFFSETS - 1),
+                             pick(0, OFFSETS - 1), pick(1, 3), pick(0, 1));
+      endcase
+    end
+    $display("random trials: %0d short pulses, %0d drops before ready, %0d wakes, %0d resets",
+             trials[0], trials[1], trials[2], trials[3]);
+    for (int length = 1; length < READY_CYCLES; length++)
+      check(pulse_lengths[length] > 0, $sformatf("no en pulse of %0d edges drawn", length));
+    foreach (trials[kind])
+      check(trials[kind] > 0, $sformatf("no random trial of kind %0d drawn", kind));
 
     after_edge(cycle + 2);
-    check(unknown_outputs == 0, $sformatf("%0d checks saw X or Z", unknown_outputs));
+    $display("%0d resets over %0d edges", resets, cycle);
+    check(unknown_outputs == 0, $sformatf("%0d output samples were X or Z", unknown_outputs));
 
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -211,11 +326,11 @@ module swo_seq_tb;
     $finish;
   end
 
-  // Bound the run by edges, so a hung sequence fails instead of running on.
+  // Bound the run by edges, so a hung sequence fails instead of running on. No counts
+  // are printed, so a run cut short can never read as a pass.
   initial begin
-    wait (cycle == 400);
-    $display("FAIL: still running at edge 400");
-    $display("%0d passed, %0d failed", passed, failed + 1);
+    wait (cycle == EDGE_LIMIT);
+    $display("TIMEOUT: still running at edge %0d", EDGE_LIMIT);
     $fatal(1, "swo_seq_tb timed out");
   end
 
