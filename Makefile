@@ -6,7 +6,7 @@ BUILD := build
 CELLS := swo_pair swo_tail swo_bank swo_buf
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all cells deps test wake signoff clean
+.PHONY: all cells deps test wake signoff datasheet plots clean
 all: cells seq ladders layout
 
 # XSCHEM NETLISTS
@@ -23,7 +23,7 @@ include $(wildcard mk/*.mk)
 
 # CHECKS
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 test: deps all
 	$(PYTHON) -m pytest -q
@@ -36,6 +36,18 @@ SIGNOFF_CONFIGS := signoff/laotaperosc.toml signoff/swo_pair.toml signoff/swo_ta
 
 signoff: all
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# DATASHEET AND PLOTS
+# Both read a finished sign-off run in build/signoff, and RUN names it in what they write.
+RUN ?= $(error set RUN to the name of the sign-off run, for example RUN="clean-clone .ci/run of 2026-12-23")
+CELL_RUNS := $(foreach cell,swo_pair swo_tail swo_bank,--cell signoff/$(cell).toml $(BUILD)/signoff/$(cell)/spec/values.csv)
+
+datasheet:
+	$(PYTHON) scripts/make_datasheet.py $(BUILD)/signoff/laotaperosc/spec/values.csv \
+	    --run "$(RUN), signoff run signoff/laotaperosc.toml" $(CELL_RUNS) --cell-run "$(RUN)" -o doc/datasheet.md
+
+plots:
+	$(PYTHON) scripts/make_plots.py --run $(BUILD)/signoff/laotaperosc --label "$(RUN)" -o doc/img
 
 clean:
 	rm -rf $(BUILD)
