@@ -9,6 +9,7 @@ from laotaperosc import line
 
 BITS = 5
 CODES = 1 << BITS
+AC_FREQUENCY = 15.0e9  # Hz, where load_ac and bank_ac read the blocks
 
 
 @dataclass(frozen=True)
@@ -85,6 +86,12 @@ def load_frequency(capacitance, sections=None, iterations=60):
     return result if np.ndim(capacitance) else float(result[0])
 
 
+def load_capacitance(susceptance, frequency=AC_FREQUENCY, sections=None):
+    """Capacitance across the line ends that adds susceptance to the bare line's."""
+    omega = 2.0 * math.pi * frequency
+    return float((susceptance - line_susceptance(frequency, sections)) / omega)
+
+
 def frequency(code, params, scale=1.0, sections=None):
     return load_frequency(scale * params.capacitance(code), sections)
 
@@ -107,3 +114,27 @@ def fit_scale(params, code, f_measured, sections=None):
     if needed <= 0.0:
         raise ValueError(f"{f_measured / 1e9:.4g} GHz is at or above the bare line resonance")
     return float(needed / params.capacitance(code))
+
+
+# AGREEMENT
+def fitted_frequencies(params, reference_code, measured, sections=None):
+    """Model frequency of every code after the one-point fit to measured[reference_code].
+
+    Returns (scale, predicted). measured holds one frequency for each code.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.shape != (CODES,):
+        raise ValueError(f"need {CODES} measured frequencies, got shape {measured.shape}")
+    if not np.all(np.isfinite(measured)) or np.any(measured <= 0.0):
+        raise ValueError("measured frequencies must be positive and finite")
+    scale = fit_scale(params, check_code(reference_code), measured[reference_code], sections)
+    return scale, frequencies(params, scale, sections)
+
+
+def error_pct(predicted, measured):
+    """|f_model - f_transistors| / f_transistors of each code, in percent."""
+    predicted = np.asarray(predicted, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if predicted.shape != measured.shape:
+        raise ValueError(f"shapes differ: {predicted.shape} and {measured.shape}")
+    return 100.0 * np.abs(predicted - measured) / measured

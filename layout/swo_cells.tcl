@@ -836,7 +836,7 @@ proc draw_swo_bank {} {
     # cap_side changes. The side nodes' coupling to the shields falls with
     # that distance, and the LP and LN buses get longer with it.
     set row_pitch [expr {max(2 * ($plate_half + $shield_gap) + $shield_width, $switch_pitch)}]
-    set row_base 11.8
+    set row_base 15.4
     set top_row 32
 
     set row_y {}
@@ -862,11 +862,22 @@ proc draw_swo_bank {} {
     set gate_track_x [expr {$bit_track_x + 4 * $bit_track_pitch + 0.6}]   ;# gate track of bit 0, pitch outwards
     set gate_track_pitch 0.42
     set tap_x [expr {$gate_track_x + 2.25}]         ;# VSS strip centre, outside the gate tracks
-    set y_p 1.6                         ;# PMOS row of the drivers
-    set y_n 3.5                         ;# NMOS row of the drivers
-    set driver_x -9.3                   ;# first stage of bit 0, 4 um per bit
-    set gate_line_y 5.0                 ;# Metal3 channel, gates below bit_b
-    set bit_line_y 7.5
+    set avdd_y 0.6                      ;# AVDD rail and n-tap of the drivers
+    set p_top 3.605                     ;# top edge of every driver PMOS diffusion
+    set n_bottom [expr {$p_top + 1.3}]  ;# bottom edge of every driver NMOS diffusion
+    set vss_y 7.86                      ;# VSS rail and p-tap, over the widest NMOS
+    set driver_x -11.1                  ;# left edge of the drivers, risers inside the bit_b tracks
+    set gate_line_y 8.6                 ;# Metal3 channel, gates below bit_b
+    set bit_line_y 11.1
+
+    # MPB, MNB, MPG and MNG of each bit, total width and fingers as in the schematic
+    set driver_sizes {
+        {{1.2 1} {0.6 1} {0.6 1} {0.3 1}}
+        {{2.4 1} {1.2 1} {1.2 1} {0.6 1}}
+        {{4.8 2} {2.4 1} {2.4 1} {1.2 1}}
+        {{9.6 4} {4.8 2} {4.8 2} {2.4 1}}
+        {{19.2 8} {9.6 4} {9.6 4} {4.8 2}}
+    }
 
     # DEVICE MASTERS
     # diffcov 0 leaves the switch one contact a strip and no vias. Its strips
@@ -877,10 +888,18 @@ proc draw_swo_bank {} {
         viasrc 0 viadrn 0 viagate 0]
     set cap [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side]
     set res [magic::gencell_makecell sg13g2::rhigh w 0.5 l 8 bar 0 guard 0]
-    set pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos \
-        w 0.6 l 0.13 nf 1 topc 1 botc 0 viagate 0 viadrn 0]
-    set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos \
-        w 0.3 l 0.13 nf 1 topc 0 botc 1 viagate 0 viadrn 0]
+    # Driver gate contacts face the other row, and only the output strips get vias.
+    set fets {}
+    foreach sizes $driver_sizes {
+        foreach size $sizes device {pmos nmos pmos nmos} {
+            lassign $size w nf
+            if {[dict exists $fets "$device $w $nf"]} continue
+            set contacts [expr {$device eq "pmos" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+            dict set fets "$device $w $nf" [magic::gencell_makecell sg13g2::sg13_lv_$device \
+                w [format %.3f [expr {$w / $nf}]] l 0.13 nf $nf {*}$contacts conn_gates 1 \
+                viagate 0 viadrn 0]
+        }
+    }
     load swo_bank
 
     set last_unit_y [lindex $row_y 31]
@@ -1042,11 +1061,11 @@ proc draw_swo_bank {} {
     foreach side {-1 1} {
         set x0 [expr {($tap_x - 0.15) * $side}]
         set x1 [expr {($tap_x + 0.15) * $side}]
-        paint_rect psd $x0 [expr {$y_n + 0.65}] $x1 [expr {$last_lane_y + 0.2}]
-        paint_rect m1 $x0 [expr {$y_n + 0.6}] $x1 [expr {$last_lane_y + 0.2}]
-        paint_rect psc [expr {($tap_x - 0.08) * $side}] [expr {$y_n + 0.72}] \
+        paint_rect psd $x0 [expr {$vss_y - 0.15}] $x1 [expr {$last_lane_y + 0.2}]
+        paint_rect m1 $x0 [expr {$vss_y - 0.2}] $x1 [expr {$last_lane_y + 0.2}]
+        paint_rect psc [expr {($tap_x - 0.08) * $side}] [expr {$vss_y - 0.08}] \
             [expr {($tap_x + 0.08) * $side}] [expr {$last_lane_y + 0.13}]
-        paint_rect m1 [expr {9.0 * $side}] [expr {$y_n + 0.6}] $x1 [expr {$y_n + 1.0}]
+        paint_rect m1 [expr {9.0 * $side}] [expr {$vss_y - 0.2}] $x1 [expr {$vss_y + 0.2}]
     }
 
     # ARRAY TRACKS
@@ -1065,69 +1084,94 @@ proc draw_swo_bank {} {
     }
 
     # DRIVERS
-    # Two inverters a bit, B to biti_b to gatei, PMOS row below the NMOS row.
-    set driver_end [expr {$driver_x + 4 * 4.0 + 1.6}]
-    paint_rect nwell [expr {$driver_x - 1.6}] [expr {$y_p - 1.45}] \
-        [expr {$driver_end + 1.0}] [expr {$y_p + 0.6}]
-    paint_rect nsd [expr {$driver_x - 1.2}] [expr {$y_p - 1.15}] \
-        [expr {$driver_end + 0.7}] [expr {$y_p - 0.85}]
-    paint_rect nsc [expr {$driver_x - 1.13}] [expr {$y_p - 1.08}] \
-        [expr {$driver_end + 0.63}] [expr {$y_p - 0.92}]
-    paint_rect m1 [expr {$driver_x - 1.3}] [expr {$y_p - 1.2}] \
-        [expr {$driver_end + 0.8}] [expr {$y_p - 0.8}]
-    paint_rect psd [expr {$driver_x - 1.2}] [expr {$y_n + 0.65}] \
-        [expr {$driver_end + 0.7}] [expr {$y_n + 0.95}]
-    paint_rect psc [expr {$driver_x - 1.13}] [expr {$y_n + 0.72}] \
-        [expr {$driver_end + 0.63}] [expr {$y_n + 0.88}]
-    paint_rect m1 [expr {$driver_x - 1.3}] [expr {$y_n + 0.6}] \
-        [expr {$driver_end + 0.8}] [expr {$y_n + 1.0}]
-
+    # Two inverters a bit, B to bit{k}_b to gate{k}, PMOS row below the NMOS row.
+    # Each stage is a column as wide as its PMOS. Even strips go to the rails and
+    # odd strips carry the output, which rises on Metal2 over the rightmost odd
+    # NMOS strip to the channel.
+    set finger_pitch 0.51
+    set stage_gap 0.4
+    set bit_gap 0.9                     ;# B lane between bits
+    set y_mid [expr {($p_top + $n_bottom) / 2}]
+    set b_lanes {}
+    set x $driver_x
     for {set bit 0} {$bit < 5} {incr bit} {
-        set x_in [expr {$driver_x + 4.0 * $bit}]
         set y_gate_line [expr {$gate_line_y + 0.5 * $bit}]
         set y_bit_line [expr {$bit_line_y + 0.5 * $bit}]
+        set x_b [expr {$x + $bit_gap / 2}]
+        lappend b_lanes $x_b
+        set x [expr {$x + $bit_gap}]
 
         foreach stage {0 1} {
-            set x [expr {$x_in + 1.6 * $stage}]
-            getcell $pmos child 0 0 parent $x $y_p
+            lassign [lindex $driver_sizes $bit [expr {2 * $stage}]] wp nfp
+            lassign [lindex $driver_sizes $bit [expr {2 * $stage + 1}]] wn nfn
+            set fp [expr {$wp / $nfp}]
+            set fn [expr {$wn / $nfn}]
+            set xc [expr {$x + ($finger_pitch * $nfp + 0.3) / 2}]
+
+            # The generator shifts a device with one row of gate contacts by 0.095 um.
+            getcell [dict get $fets "pmos $wp $nfp"] child 0 0 parent \
+                $xc [expr {$p_top - $fp / 2 + 0.095}]
             identify mp_${bit}_$stage
-            getcell $nmos child 0 0 parent $x $y_n
+            getcell [dict get $fets "nmos $wn $nfn"] child 0 0 parent \
+                $xc [expr {$n_bottom + $fn / 2 - 0.095}]
             identify mn_${bit}_$stage
 
-            # common gate, left diffusions to the rails
-            paint_rect m1 [expr {$x - 0.08}] [expr {$y_p + 0.345}] \
-                [expr {$x + 0.08}] [expr {$y_n - 0.195}]
-            paint_rect m1 [expr {$x - 0.405}] [expr {$y_p - 0.9}] \
-                [expr {$x - 0.105}] [expr {$y_p - 0.3}]
-            paint_rect m1 [expr {$x - 0.405}] [expr {$y_n + 0.15}] \
-                [expr {$x - 0.105}] [expr {$y_n + 0.7}]
+            # rail strips
+            for {set j 0} {$j <= $nfp} {incr j 2} {
+                set xs [expr {$xc + ($j - $nfp / 2.0) * $finger_pitch}]
+                paint_rect m1 [expr {$xs - 0.13}] $avdd_y [expr {$xs + 0.13}] [expr {$p_top - $fp + 0.2}]
+            }
+            for {set j 0} {$j <= $nfn} {incr j 2} {
+                set xs [expr {$xc + ($j - $nfn / 2.0) * $finger_pitch}]
+                paint_rect m1 [expr {$xs - 0.13}] [expr {$n_bottom + $fn - 0.2}] [expr {$xs + 0.13}] $vss_y
+            }
 
-            # The NMOS drain Metal1 is under the minimum area and can only grow upwards.
-            paint_rect m1 [expr {$x + 0.105}] [expr {$y_n - 0.01}] \
-                [expr {$x + 0.405}] [expr {$y_n + 0.38}]
-
-            # output up to the Metal3 channel
+            # output straps and riser
+            # The straps sit at the inner edges of the rows, so a riser that is
+            # off a PMOS output strip never runs beside one.
+            set p_left [expr {$xc + (1 - $nfp / 2.0) * $finger_pitch}]
+            set p_right [expr {$xc + (($nfp % 2 ? $nfp : $nfp - 1) - $nfp / 2.0) * $finger_pitch}]
+            set n_left [expr {$xc + (1 - $nfn / 2.0) * $finger_pitch}]
+            set x_riser [expr {$xc + (($nfn % 2 ? $nfn : $nfn - 1) - $nfn / 2.0) * $finger_pitch}]
+            paint_rect m2 [expr {min($p_left, $x_riser) - 0.1}] [expr {$p_top - 0.325}] \
+                [expr {max($p_right, $x_riser) + 0.1}] [expr {$p_top - 0.025}]
+            paint_rect m2 [expr {$n_left - 0.1}] [expr {$n_bottom + 0.025}] \
+                [expr {$x_riser + 0.1}] [expr {$n_bottom + 0.325}]
             set y_line [expr {$stage == 0 ? $y_bit_line : $y_gate_line}]
-            paint_rect m2 [expr {$x + 0.155}] [expr {$y_p - 0.365}] \
-                [expr {$x + 0.355}] [expr {$y_line + 0.15}]
-            paint_rect via2 [expr {$x + 0.155}] [expr {$y_line - 0.1}] \
-                [expr {$x + 0.355}] [expr {$y_line + 0.1}]
+            paint_rect m2 [expr {$x_riser - 0.1}] [expr {$p_top - 0.325}] \
+                [expr {$x_riser + 0.1}] [expr {$y_line + 0.15}]
+            paint_rect via2 [expr {$x_riser - 0.1}] [expr {$y_line - 0.1}] \
+                [expr {$x_riser + 0.1}] [expr {$y_line + 0.1}]
+
+            # A 0.3 um NMOS output strip is under the Metal1 minimum area and grows upwards.
+            if {$fn < 0.45} {
+                paint_rect m1 [expr {$x_riser - 0.15}] [expr {$n_bottom + 0.045}] \
+                    [expr {$x_riser + 0.15}] [expr {$n_bottom + 0.435}]
+            }
+
+            # common gate
+            paint_rect m1 [expr {$xc - 0.08}] [expr {$p_top + 0.2}] [expr {$xc + 0.08}] [expr {$n_bottom - 0.2}]
+
+            if {$stage == 0} {
+                # B input from the bottom edge
+                paint_rect m2 [expr {$x_b - 0.1}] 0 [expr {$x_b + 0.1}] [expr {$y_mid + 0.15}]
+                paint_rect via1 [expr {$x_b - 0.1}] [expr {$y_mid - 0.1}] \
+                    [expr {$x_b + 0.1}] [expr {$y_mid + 0.1}]
+                paint_rect m1 [expr {$x_b - 0.15}] [expr {$y_mid - 0.105}] \
+                    [expr {$xc + 0.08}] [expr {$y_mid + 0.105}]
+                set x_bit_b $x_riser
+            } else {
+                # bit_b into the second stage
+                set x_via [expr {$x - $stage_gap / 2}]
+                paint_rect m2 [expr {$x_bit_b - 0.1}] [expr {$y_mid - 0.1}] \
+                    [expr {$x_via + 0.15}] [expr {$y_mid + 0.1}]
+                paint_rect via1 [expr {$x_via - 0.1}] [expr {$y_mid - 0.1}] \
+                    [expr {$x_via + 0.1}] [expr {$y_mid + 0.1}]
+                paint_rect m1 [expr {$x_via - 0.15}] [expr {$y_mid - 0.105}] \
+                    [expr {$xc + 0.08}] [expr {$y_mid + 0.105}]
+            }
+            set x [expr {$x + $finger_pitch * $nfp + 0.3 + ($stage == 0 ? $stage_gap : 0)}]
         }
-
-        # B input from the bottom edge
-        paint_rect m2 [expr {$x_in - 0.9}] 0 [expr {$x_in - 0.7}] [expr {$y_p + 1.15}]
-        paint_rect via1 [expr {$x_in - 0.9}] [expr {$y_p + 0.9}] \
-            [expr {$x_in - 0.7}] [expr {$y_p + 1.1}]
-        paint_rect m1 [expr {$x_in - 0.95}] [expr {$y_p + 0.895}] \
-            [expr {$x_in + 0.08}] [expr {$y_p + 1.105}]
-
-        # bit_b into the second stage
-        paint_rect m2 [expr {$x_in + 0.155}] [expr {$y_p + 0.9}] \
-            [expr {$x_in + 0.75}] [expr {$y_p + 1.1}]
-        paint_rect via1 [expr {$x_in + 0.5}] [expr {$y_p + 0.9}] \
-            [expr {$x_in + 0.7}] [expr {$y_p + 1.1}]
-        paint_rect m1 [expr {$x_in + 0.45}] [expr {$y_p + 0.895}] \
-            [expr {$x_in + 1.68}] [expr {$y_p + 1.105}]
 
         # CHANNEL
         set x_track [expr {$bit_track_x + $bit_track_pitch * $bit}]
@@ -1146,17 +1190,31 @@ proc draw_swo_bank {} {
         }
     }
 
+    # DRIVER RAILS
+    set driver_end $x
+    paint_rect nwell [expr {$driver_x - 0.4}] [expr {$avdd_y - 0.45}] \
+        [expr {$driver_end + 0.4}] [expr {$p_top + 0.4}]
+    paint_rect nsd $driver_x [expr {$avdd_y - 0.15}] $driver_end [expr {$avdd_y + 0.15}]
+    paint_rect nsc [expr {$driver_x + 0.07}] [expr {$avdd_y - 0.08}] \
+        [expr {$driver_end - 0.07}] [expr {$avdd_y + 0.08}]
+    paint_rect m1 [expr {$driver_x - 0.1}] [expr {$avdd_y - 0.2}] \
+        [expr {$driver_end + 0.1}] [expr {$avdd_y + 0.2}]
+    paint_rect psd $driver_x [expr {$vss_y - 0.15}] $driver_end [expr {$vss_y + 0.15}]
+    paint_rect psc [expr {$driver_x + 0.07}] [expr {$vss_y - 0.08}] \
+        [expr {$driver_end - 0.07}] [expr {$vss_y + 0.08}]
+    paint_rect m1 [expr {$driver_x - 0.1}] [expr {$vss_y - 0.2}] \
+        [expr {$driver_end + 0.1}] [expr {$vss_y + 0.2}]
+
     # PORTS
     set ports [list \
         LP m6 [expr {-$cap_x - 0.82}] [expr {$cell_top - 0.5}] [expr {-$cap_x + 0.82}] $cell_top \
         LN m6 [expr {$cap_x - 0.82}] [expr {$cell_top - 0.5}] [expr {$cap_x + 0.82}] $cell_top]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set x_in [expr {$driver_x + 4.0 * $bit}]
-        lappend ports B$bit m2 [expr {$x_in - 0.9}] 0 [expr {$x_in - 0.7}] 0.3
+    foreach x_b $b_lanes bit {0 1 2 3 4} {
+        lappend ports B$bit m2 [expr {$x_b - 0.1}] 0 [expr {$x_b + 0.1}] 0.3
     }
     lappend ports \
-        AVDD m1 [expr {$driver_x - 1.3}] [expr {$y_p - 1.2}] [expr {$driver_x - 0.9}] [expr {$y_p - 0.8}] \
-        VSS m1 [expr {$driver_x - 1.3}] [expr {$y_n + 0.6}] [expr {$driver_x - 0.9}] [expr {$y_n + 1.0}]
+        AVDD m1 [expr {$driver_x - 0.1}] [expr {$avdd_y - 0.2}] [expr {$driver_x + 0.3}] [expr {$avdd_y + 0.2}] \
+        VSS m1 [expr {$driver_x - 0.1}] [expr {$vss_y - 0.2}] [expr {$driver_x + 0.3}] [expr {$vss_y + 0.2}]
     set index 1
     foreach {name layer xa ya xb yb} $ports {
         box $xa $ya $xb $yb

@@ -1,23 +1,18 @@
-"""Write the shipped typical frequency model from .ac runs of the loaded core."""
+"""Write the shipped typical frequency model from .ac runs of the loaded core and the bank."""
 import argparse
 import json
-import math
 import os
 import pathlib
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from laotaperosc import model, line
+from laotaperosc import loads, model
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
-FREQUENCY = 15.0e9
-CODES = (0, 1, 2, 4, 8, 16, 31)
 
 HEADER = f"""* typical corner
 .lib {MODELS}/cornerMOSlv.lib mos_tt
@@ -27,39 +22,16 @@ HEADER = f"""* typical corner
 .param vdd=1.2 dvdd=1.2
 """
 
-LINE = re.compile(r"^code (\d+) g = (\S+) b = (\S+)$")
 
-
-def deck(cells):
-    text = (ROOT / "benches/load_ac.sp").read_text().splitlines(keepends=True)
-    body = "".join(text[1:]).replace(".include ../", f".include {ROOT}/")
-    includes = "".join(f".include {pathlib.Path(path).resolve()}\n" for path in cells)
-    return text[0] + HEADER + includes + body
-
-
-def susceptances(cells):
+def typical_params(cells):
+    preamble = HEADER + "".join(f".include {pathlib.Path(path).resolve()}\n" for path in cells)
     with tempfile.TemporaryDirectory() as folder:
-        path = pathlib.Path(folder) / "load_ac.sp"
-        path.write_text(deck(cells))
         shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
-        run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                             env=os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)})
-    found = {}
-    for text in run.stdout.splitlines():
-        match = LINE.match(text.strip())
-        if match:
-            found[int(match.group(1))] = float(match.group(3))
-    if run.returncode != 0 or sorted(found) != sorted(CODES) or "rror" in run.stdout + run.stderr:
-        raise SystemExit(f"load_ac run failed (exit {run.returncode}):\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
-    return found
-
-
-def params_from(susceptance):
-    omega = 2.0 * math.pi * FREQUENCY
-    bare = float(line.input_admittance(line.tapered_sections(), FREQUENCY).imag)
-    load = {code: (value - bare) / omega for code, value in susceptance.items()}
-    bits = tuple(load[1 << bit] - load[0] for bit in range(model.BITS))
-    return model.ModelParams(load[0], bits), load[31] - load[0] - sum(bits)
+        env = os.environ | {"PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)}
+        try:
+            return loads.block_params(preamble, folder, env)
+        except loads.RunError as error:
+            raise SystemExit(str(error)) from None
 
 
 def main():
@@ -68,11 +40,14 @@ def main():
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args()
 
-    params, residual = params_from(susceptances(args.cells))
+    params, core = typical_params(args.cells)
+
+    # The bits come from the bank alone, so the full bank in the core must agree with their sum.
+    residual = model.load_capacitance(core[31]) - params.capacitance(31)
     if abs(residual) > 0.02 * sum(params.c_bits):
-        raise SystemExit(f"code 31 load differs from the sum of its bits by {residual * 1e15:.2f} fF")
+        raise SystemExit(f"code 31 load in the core differs from the bank's bits by {residual * 1e15:.2f} fF")
     data = json.loads(params.to_json())
-    data["generated_by"] = "scripts/make_model.py from .ac runs of the loaded core at typical; do not edit"
+    data["generated_by"] = "scripts/make_model.py from .ac runs of the loaded core and the bank at typical; do not edit"
     pathlib.Path(args.output).write_text(json.dumps(data, indent=2) + "\n")
 
 

@@ -110,3 +110,55 @@ def test_fit_scale_recovers_known_scale(code, scale):
 def test_fit_scale_refuses_impossible_readings(measured):
     with pytest.raises(ValueError):
         model.fit_scale(PARAMS, 13, measured)
+
+
+# BLOCK LOADS
+@pytest.mark.parametrize("load", [0.0, 120e-15, 300e-15])
+def test_load_capacitance_inverts_the_line(load):
+    omega = 2 * np.pi * model.AC_FREQUENCY
+    susceptance = model.line_susceptance(model.AC_FREQUENCY) + omega * load
+    assert model.load_capacitance(susceptance) == pytest.approx(load, rel=1e-9, abs=1e-21)
+
+
+def test_load_capacitance_sign():
+    bare = model.line_susceptance(model.AC_FREQUENCY)
+    assert model.load_capacitance(bare + 1e-3) > 0.0 > model.load_capacitance(bare - 1e-3)
+
+
+# AGREEMENT AFTER THE FIT
+def test_fit_to_a_scaled_model_leaves_no_error():
+    measured = model.frequencies(PARAMS, 1.04)
+    scale, predicted = model.fitted_frequencies(PARAMS, 14, measured)
+    assert scale == pytest.approx(1.04, rel=1e-6)
+    assert model.error_pct(predicted, measured).max() < 1e-6
+
+
+def test_error_is_relative_to_the_transistors():
+    errors = model.error_pct([110.0, 99.0, 100.0], [100.0, 100.0, 100.0])
+    assert errors == pytest.approx([10.0, 1.0, 0.0], rel=1e-12, abs=1e-12)
+    assert model.error_pct([100.0], [110.0]) == pytest.approx([100 * 10 / 110], rel=1e-12)
+
+
+def test_reversed_bits_show_at_codes_off_the_fit():
+    reversed_bank = model.ModelParams(PARAMS.c_fixed, PARAMS.c_bits[::-1])
+    measured = model.frequencies(reversed_bank)
+    _, predicted = model.fitted_frequencies(PARAMS, 14, measured)
+    errors = model.error_pct(predicted, measured)
+    # 14 is 01110, its own reverse, so the fit point agrees and code 1 (read as 16) does not
+    assert errors[14] < 1e-6
+    assert errors[1] > 5.0
+
+
+@pytest.mark.parametrize("measured", [
+    np.full(31, 15e9),
+    np.append(np.full(31, 15e9), np.nan),
+    np.append(np.full(31, 15e9), -1.0),
+])
+def test_fit_refuses_bad_measurements(measured):
+    with pytest.raises(ValueError):
+        model.fitted_frequencies(PARAMS, 14, measured)
+
+
+def test_error_refuses_unequal_lengths():
+    with pytest.raises(ValueError):
+        model.error_pct([1.0, 2.0], [1.0])
