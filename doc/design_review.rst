@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed by reviewers who had only the specification, the plan and the
-locked limits, and who worked concrete cases through it and reported faults they could
+The plan was reviewed by review agents that had only the specification, the plan and
+the locked limits, and that worked concrete cases through it and reported faults they could
 show. The first review, by reading and arithmetic, covered the whole plan (rows 1 to
 11). A second covered the first cut's own changes (the start kick, NB charging and the
 open-loop bench, rows A1 to A6). The plan's change to a class-C core was reviewed with
 short kit-model cases (rows 12 to 16). Our start scheme for that core was reviewed
-twice, each time by a reviewer who ran short ngspice cases of a stand-in core at the
+twice, each time by a review agent that ran short ngspice cases of a stand-in core at the
 corners and crossings: first the tail on from bias_en with a damping switch (rows B1 to
 B6), then the one-sided start sink that replaced it (rows C1 to C6). Drawing the core
 changed the plan's load budget, f_q and bank, and that change was reviewed with the
@@ -289,7 +289,7 @@ alone during the bias phase.
    * - C1
      - The off sink puts about 18 fF on LP alone, not in the load budget.
      - can fail range_high after extraction
-     - Counted in the shipped model and re-centred (175 fF fixed). The reviewer's
+     - Counted in the shipped model and re-centred (175 fF fixed). The review agent's
        alternative, most of the sink at the shorted end of the line, would need a
        third line port and a bias wire along the line, so it was not taken.
      - tune; the range margins stay above 1%
@@ -423,3 +423,99 @@ Review items of the class-C work
        core, from the sign-off run.
      - ladder, tune, sleep, openloop
 
+
+Findings of the model, phase-noise and sequencer work
+-----------------------------------------------------
+
+These were not found by a review agent. They came up while the model, pnoise, seqtb and
+seqflow benches were built and run, and each is written as the case that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - With the bank's bit drivers at minimum size, the extracted bank settled slowly
+       in the stepped transient: bit 4 took about 16 ns to switch on and 9 ns to switch
+       off. The model bench read 6.33% worst error at tt, and the codes were not
+       monotonic.
+     - would block model_agreement, and slows a trim that steps codes
+     - Each bit's drivers are sized with the switch gates they drive. Bit 4 now
+       settles in 1.4 ns on and 1.7 ns off, bit 0 in 1.9 ns on (extracted bank alone).
+       In the oscillating core a bit that turns on still moves the frequency only 1.5
+       ns after its edge at tt and 2.5 to 3 ns at slow, so each code holds 4.5 ns and
+       the datasheet asks for a 4 ns wait after a code change. All 32 codes are then
+       monotonic at every corner.
+     - model at every corner
+   * - E2
+     - The model's bits were taken from the whole core's load at each code. With the
+       bank's bits wired in reverse at swo_core, that load reverses too, so the fitted
+       model follows the slip and model_agreement would not catch it.
+     - would hide the fault bank_bits_reversed
+     - C_fixed still comes from the core's load at code 0, and the bits now come from
+       the bank alone (bank_ac), so a slip in swo_core shows as an error.
+     - model; the planted fault bank_bits_reversed
+   * - E3
+     - The plan expected about -108 dBc/Hz at 1 MHz. The pair's flicker corner against
+       the white noise at the carrier is 16 to 18 MHz, so 1 MHz lies in the 1/f^3
+       region, and the estimate is about -100 dBc/Hz.
+     - phase_noise met, its -100 stretch missed at fast
+     - Taken as measured. No change to the pair was tried for phase noise in this
+       part. See the design notes.
+     - pnoise at every corner
+   * - E4
+     - The taper gains about 0.3 dB against the best uniform ladder at the same core
+       and current, not the 2 dB the plan expected (D2 foresaw most of this). The core
+       is voltage limited, so a higher Rp raises the swing only 3.4%, and F rises with
+       Rp.
+     - stretch taper_gain missed
+     - Taken as measured, for the reasons of D2.
+     - pnoise prints taper_gain_db
+   * - E5
+     - The open-loop core resonates 4.7 to 5% above the oscillation, because the broken
+       loop holds the cross-coupled gates at AC ground and the pair's Cgd loses its
+       Miller doubling. f0 taken from the open loop would be wrong by that much.
+     - would shift the estimate by about 0.4 dB
+     - pnoise takes f0 and the swing from a transient of swo_lo, and Q, Rp, F and fc
+       from the open loop.
+     - pnoise
+   * - E6
+     - .noise takes no current output, so the line current's flicker noise could not
+       be read directly.
+     - the fc fit could not run
+     - A 0 V source and a CCVS onto a probe node, which change nothing in the circuit.
+     - pnoise
+   * - E7
+     - The flow's stock power grid refused cores of 40 to 55 um (PDN-0185), because its
+       top-metal straps need about 54 um of core.
+     - the flow stops
+     - The die is 100 um square with a 60 um core, for about 350 um2 of cells.
+     - seqflow
+   * - E8
+     - Without extra hold margin in the flow, the judged hold slack at fast was only 26
+       to 40 ps, because the judge's parasitics are the nominal ones and the 5% derate
+       comes after the flow's repair.
+     - thin margin on seq_hold_fast
+     - The flow repairs with 0.1 ns of extra hold margin and adds one delay gate on en.
+     - seqflow prints hold_fast_ns
+   * - E9
+     - With settled codes, the one-point fit still leaves a slope, with the model
+       0.227% high at code 0 and 0.220% low at code 31 at tt (0.292% worst at slow).
+       The oscillating core carries 2 to 4 fF more load at code 0 than at code 31
+       beyond its .ac load, and the excess falls with the swing.
+     - model_agreement missed (0.2%), open with four attempts
+     - Not fixed. A scale on the whole load can't follow it. Trim is not affected,
+       because the model is within 0.076% over codes 9 to 16 at every corner.
+     - model at every corner; signoff/pending
+   * - E10
+     - The model bench takes about 27 minutes a corner (161.5 ns of transient on the
+       extracted core), and its planted fault reruns it at every corner.
+     - costs the CI aim
+     - Trapezoidal steps of 1 ps in place of gear at 0.5 ps halve the time, with the
+       same frequencies to 13 ppm. The README gives the wall time of the CI run.
+     - .ci/run's own print

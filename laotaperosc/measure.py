@@ -239,3 +239,31 @@ def mean_settle_time(time, value, reference, start, tolerance, final_window=5e-9
     if ends[outside[-1]] >= final_start:
         raise MeasureError(f"cycle mean still outside +-{tolerance:g} V of {final:g} V in the final window")
     return float(ends[outside[-1]] - start)
+
+
+# CODE SWEEPS
+def _code_frequencies(frequencies):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2:
+        raise MeasureError("need a 1-D array of at least 2 frequencies")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0.0):
+        raise MeasureError("frequencies must be positive and finite")
+    return frequencies
+
+
+def falls_with_code(frequencies):
+    """True when every code is below the one before it."""
+    return bool(np.all(np.diff(_code_frequencies(frequencies)) < 0.0))
+
+
+def code_step(frequencies, target):
+    """(code, step) for the first code at or above target whose next code is below it.
+
+    The step is the drop in Hz from that code to the next.
+    """
+    frequencies = _code_frequencies(frequencies)
+    across = np.flatnonzero((frequencies[:-1] >= target) & (frequencies[1:] < target))
+    if not across.size:
+        raise MeasureError(f"no pair of codes brackets {target:g} Hz")
+    code = int(across[0])
+    return code, float(frequencies[code] - frequencies[code + 1])

@@ -16,6 +16,15 @@ OUTPUT = ROOT / "doc" / "datasheet.md"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SIGNIFICANT = 5
 
+PLOTS = (
+    ("freq_vs_code", "frequency against code at three corners, transistors and model"),
+    ("wake_slow", "wake at the slow corner"),
+    ("phase_noise", "phase-noise estimate against offset, tapered and uniform ladder"),
+    ("swo_pair", "swo_pair layout"),
+    ("swo_tail", "swo_tail layout"),
+    ("swo_bank", "swo_bank layout"),
+)
+
 # VIEWS BY BENCH
 VIEWS = {
     "tune": "extracted core, schematic buffer",
@@ -343,6 +352,26 @@ def document(macro, cells, runs, reference):
     if missing:
         text += [f"Not run: {', '.join(missing)}.", ""]
     text += ["The corners are these:", "", *corner_table(corners), ""]
+    text += [
+        "## Operation",
+        "",
+        "EN is sampled on CLK. The first edge with EN high raises the bias, the next one starts the core, and "
+        "READY rises four edges after the first, once the swing has settled. EN low clears the enables and "
+        "READY at the next edge, and RSTN clears them at once. CODE may change while the LO runs. After a code "
+        "change the frequency settles within 2 ns at tt and 3.5 ns at slow (model bench, extracted core), so "
+        "a frequency count starts at least 4 ns after it.",
+        "",
+        "Trim takes one frequency reading at the reference code and picks the code from the shipped typical "
+        "model (laotaperosc/trim.py). It refuses a reading that is not a number, one that needs a load scale "
+        "outside 0.8 to 1.2, and a target that no code reaches within half a step.",
+        "",
+        "## Plots",
+        "",
+        "Each plot names its run and view in its caption.",
+        "",
+        *[f"![{caption}](img/{name}.png)" for name, caption in PLOTS],
+        "",
+    ]
     if cells:
         text += [
             "## Drawn cells",

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import pathlib
 import subprocess
@@ -126,3 +127,43 @@ def test_tune_missing_code_fails(tmp_path):
     tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, REFERENCE: 15.0e9})
     result, figures = run("tune.py", tmp_path)
     assert result.returncode != 0
+
+
+# MODEL BENCH
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def counter_trace(frequencies, first=14e-9, hold=2e-9, swap=False):
+    time = np.arange(0.0, first + 31 * hold + STEP / 2, STEP)
+    code = np.clip(np.ceil((time - first) / hold), 0, 31).astype(int)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[code]) * STEP
+    bit0, bit4 = 1.2 * (code & 1), 1.2 * (code >> 4 & 1)
+    return time, np.sin(phase), *((bit4, bit0) if swap else (bit0, bit4))
+
+
+def test_model_bench_reads_every_code():
+    bench = model_bench()
+    frequencies = np.linspace(15.8e9, 14.0e9, 32)
+    measured = bench.code_frequencies(*counter_trace(frequencies), 14e-9, 2e-9)
+    assert measured == pytest.approx(frequencies, rel=2e-4, abs=0.0)
+
+
+def test_model_bench_refuses_a_misread_counter():
+    bench = model_bench()
+    frequencies = np.linspace(15.8e9, 14.0e9, 32)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.code_frequencies(*counter_trace(frequencies, swap=True), 14e-9, 2e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.code_frequencies(*counter_trace(frequencies, hold=1.9e-9), 14e-9, 2e-9)
+
+
+def test_model_bench_schedule_from_the_deck():
+    bench = model_bench()
+    first, hold = bench.schedule((ROOT / "benches/model_steps.sp").read_text())
+    assert hold >= 2e-9 and first > 8.25e-9
+    with pytest.raises(SystemExit):
+        bench.schedule("* deck\n.param code=0\n")

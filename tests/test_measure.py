@@ -273,3 +273,37 @@ def test_mean_settle_refuses(change):
         value = value + time * 1e7
     with pytest.raises(measure.MeasureError):
         measure.mean_settle_time(time, value, reference, start, tolerance)
+
+
+# CODE SWEEPS
+def test_falls_with_code():
+    assert measure.falls_with_code([15.9e9, 15.2e9, 14.1e9])
+    assert not measure.falls_with_code([15.9e9, 15.9e9, 14.1e9])
+    assert not measure.falls_with_code([14.1e9, 15.2e9, 15.9e9])
+    assert not measure.falls_with_code([15.9e9, 14.1e9, 15.2e9])
+
+
+def test_code_step_brackets_the_target():
+    code, step = measure.code_step([15.3e9, 15.1e9, 14.95e9, 14.8e9], 15.0e9)
+    assert code == 1
+    assert step == pytest.approx(0.15e9, rel=1e-9, abs=0.0)
+    code, step = measure.code_step([15.3e9, 15.0e9, 14.9e9], 15.0e9)
+    assert code == 1 and step == pytest.approx(0.1e9, rel=1e-9, abs=0.0)
+
+
+@pytest.mark.parametrize("frequencies", [
+    [14.8e9, 14.95e9, 15.1e9],
+    [15.3e9, 15.2e9, 15.1e9],
+    [14.9e9, 14.8e9],
+])
+def test_code_step_needs_a_falling_bracket(frequencies):
+    with pytest.raises(measure.MeasureError):
+        measure.code_step(frequencies, 15.0e9)
+
+
+@pytest.mark.parametrize("frequencies", [[15e9], [15e9, float("nan")], [15e9, -1.0], [[15e9, 14e9]]])
+def test_code_sweeps_refuse_bad_input(frequencies):
+    with pytest.raises(measure.MeasureError):
+        measure.falls_with_code(frequencies)
+    with pytest.raises(measure.MeasureError):
+        measure.code_step(frequencies, 15.0e9)

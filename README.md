@@ -25,8 +25,9 @@ down, and releasing it at core_en seeds the oscillation.
 
 The pair, tail and bank are drawn (layout/swo_cells.tcl), and every row of the macro is
 judged on their extracted netlists with the buffer and the sequencer as schematics. The
-model with phase noise, the sequencer's sign-off benches and the datasheet are not done
-yet, and the rows still open are listed in `signoff/pending`.
+sequencer is also placed and routed by the kit's stock OpenROAD flow. doc/datasheet.md
+gives every row with its least, typical and greatest value over the corners, the view
+and the run, and its plots. The rows still open are listed in `signoff/pending`.
 
 ## Results
 
@@ -72,10 +73,11 @@ doc/img holds a picture of each drawn cell, written by `make layout-png`
 
 ## Use
 
-The project needs the EDA tools of this machine (ngspice 45, xschem, Magic, KLayout's
-Python module, Yosys with read_slang, Icarus), the IHP SG13G2 kit under `$PDK_ROOT` and
-the `signoff` command, which judges every row. Only its last line `SIGNOFF PASS` is
-signed off.
+The project needs the EDA tools of this machine (ngspice 45, xschem, Magic, KLayout and
+its Python module, Yosys with read_slang, Icarus, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which
+judges every row. Only its last line `SIGNOFF PASS` is signed off. `make deps` installs
+pytest, NumPy and matplotlib from PyPI.
 
     make wake     # builds the netlists and layouts, runs the macro's wake at typical (12 min in the CI run)
     make test     # installs pytest and runs the tests
@@ -98,9 +100,10 @@ and 7 to 8 for each of the eleven trim runs, about 165 core-minutes in all, so o
 | layout | the Magic script that draws swo_pair, swo_tail and swo_bank |
 | spice | levels above the leaves, the bench fixtures and the generated ladders |
 | rtl, tb | the sequencer and its Icarus testbench |
+| flow | the stock OpenROAD flow's set-up for the sequencer (configuration, SDC, tracks, routing layers) |
 | benches | ngspice decks and their measurement scripts |
-| laotaperosc | line math, measurements, frequency model and trim procedure |
-| scripts | generators (ladders, model, sequencer netlist), the GDS resistor-layer fix and the layout pictures |
+| laotaperosc | line math, measurements, block loads, frequency model, phase-noise estimate and trim procedure |
+| scripts | generators (ladders, model, sequencer netlist, datasheet, plots), the GDS resistor-layer fix and the layout pictures |
 | signoff | sign-off configurations of the macro and of each drawn cell, the copy of the locked limits, the open rows, and in drawn/ the corners the cell configurations share |
 | sweeps | configurations for the crossing, mismatch and reltol runs outside CI |
-| doc | design review, design notes and layout pictures |
+| doc | datasheet, design review, design notes, plots and layout pictures |

@@ -142,7 +142,7 @@ and code 31 cleared 14.4 GHz by 1.0% (sign-off run, schematic).
 The drawn pair, tail and bank raise the fixed load to 257 fF (make model, extracted,
 typical), mostly through the bank (99 fF empty, see The drawn core) and the pair
 (125 fF). The line now sits at 24.93 GHz and the bank unit is 2.82 um, which gives bits
-of 3.50, 7.02, 14.04, 28.08 and 56.31 fF (shipped model). The small-signal model runs
+of 3.55, 7.02, 14.04, 28.08 and 56.31 fF (shipped model, from the bank alone). The small-signal model runs
 0.5 to 0.7% above the tune bench, and code 31 moves up 1.9% from typical to fast, so
 we centred the small-signal range at 15.87 and 14.10 GHz. The tune bench then gives
 (sign-off run, extracted):
@@ -212,6 +212,169 @@ device instances, against 225 in their schematics, because every finger is a dev
 and a transient of swo_lo takes about four times as long (tt, one core). The tune and
 wake decks use KLU, which gave the same code-0 frequency to 1e-12 and ran 18% faster.
 The sign-off allows tune, wake and trim 90 minutes a run.
+
+## Frequency model
+
+laotaperosc/model.py takes the frequency of every code as the resonance of the shorted
+ladder with C_fixed plus the capacitance of the set bits, and trim fits one factor on
+the whole load at the reference code 14. The model bench (benches/model.py) takes
+C_fixed from the core's load at code 0 (load_ac) and the bits from the bank alone
+(bank_ac), both at 15 GHz and at the run's corner. Taking the bits from the core's load
+would follow a slip in swo_core's bit wiring, and the bench would then agree with it.
+It then steps swo_lo through all 32 codes in one transient (benches/model_steps.sp),
+fits the model at code 14 and compares every code over the last nanosecond of its hold.
+
+The stepped transient showed how slowly the bank switches:
+
+| attempt | change | worst error (tt / slow / fast) | monotonic |
+|---|---|---|---|
+| 1 | minimum-size bit drivers, 2 ns holds | 6.33% at tt (other corners not run) | no |
+| 2 | drivers sized with the switch gates of each bit, 2.5 ns holds | 0.40 / 1.01 / 0.19% | no at slow |
+| 3 | 4.5 ns holds, trapezoidal steps of 1 ps | 0.28 / 0.35 / 0.19% | yes |
+| 4 | code 0 held to 22 ns, after the gates have recovered | 0.227 / 0.292 / 0.178% | yes |
+
+- With minimum-size drivers, bit 4 took about 16 ns to switch on and 9 ns to switch
+  off. Drivers scaled with each bit's gate load settle the extracted bank alone in 1.4
+  to 1.9 ns.
+- In the oscillating core a bit that turns on still moves the frequency only 1.5 ns
+  after its edge at tt and 2.5 to 3 ns at slow, and the frequency has settled to 20
+  ppm 2 ns and 3.5 ns after the edge. The off side nodes sit at AVDD, and the switch
+  conducts only once they have discharged through the 24 kohm bias resistors. A bit
+  that turns off moves the frequency within about 1 ns. The resistors stay, because
+  the bank's Q at code 0 follows their value (51 with rhigh and 8.5 with rppd, bank_ac
+  at tt).
+- With 6 ns holds, the frequency over 3.5 to 4.5 ns after each edge differs from that
+  over 5 to 6 ns by at most 0.002% (codes 0 to 4, tt and slow), so each code now holds
+  4.5 ns. A trim loop must also wait about 4 ns after a code change before it counts.
+- Trapezoidal integration at 1 ps gave the same frequencies as gear at 0.5 ps to 13
+  ppm in half the time, where gear at 1 ps read 0.22% low. The tune and wake benches
+  keep gear at 0.5 ps.
+
+- In attempt 3 code 0 was read at 13 to 14 ns, while the pair's gates were still
+  recovering from bias_hold and the frequency still rose by 0.006% every 0.5 ns.
+  Holding code 0 to 22 ns took 0.05 to 0.06% off the error at code 0.
+
+The remaining error is a slope across the range, with the model high at code 0 and low
+at code 31 (attempt 4: +0.227% and -0.220% at tt). The .ac load of the core is close to
+a constant capacitance (257.0 to 257.6 fF at code 0 from 14 to 16 GHz at tt), but the
+oscillating core carries more. Read back through the line from the stepped
+frequencies, the load exceeds the .ac load by 5.0 fF at code 0 and 2.2 fF at code 31
+at tt, 4.0 and 0.35 fF at slow and 5.0 and 3.4 fF at fast. The excess falls with the
+LO swing, which drops from code 0 to code 31 (547 to 528 mV at tt, 526 to 471 mV at
+slow), so we take it for the large-signal capacitance of the devices. A single scale on
+the whole load can't follow a part that moves with the code, and the one-point fit
+leaves about 0.2 to 0.3% at the ends against the 0.2% limit. The row stays open with
+four recorded attempts. Trim is not affected, because the codes it picks lie within
+five codes of the reference code, where the model is within 0.076% at every corner
+(codes 9 to 16, attempt 4). The frequencies in the table above are those of the model
+bench runs with `signoff sim`, on the extracted core.
+
+## Sequencer bench and flow
+
+The seqtb bench (benches/seqtb.py) compiles rtl/swo_seq.sv with tb/swo_seq_tb.sv in
+Icarus and prints the failure count and the count of X or Z outputs. A reference model
+counts the edges in a row that saw EN high with RSTN released, and the four outputs are
+compared with it in the middle of every cycle. A behavioural model of the analog wake
+marks the LO settled 5.4 ns after core_en, which is the slowest extracted wake (13.1 ns
+after the EN edge), and READY must never be high before that.
+
+- After the directed cases, RSTN falls at every count phase (0 to 5 enabled edges) and
+  at six points within the 4 ns period, away from both clock edges.
+- 300 random trials follow on a fixed seed (1, changed with `+seed=N`): EN pulses of 1
+  to 3 edges, EN dropped the cycle before READY, full wakes and resets at random
+  phases. The run fails if a pulse length or a trial kind is never drawn.
+- After every reset, including the first one from X, every output must be 0, and any
+  X or Z counts in unknown_outputs.
+- A run takes about 2700 edges and is stopped at 7000, where it prints no counts.
+
+The clean RTL gives 5761 passed checks and no failure (signoff sim, seqtb). The planted
+fault ready_count_short (READY one cycle early) gives 250 failures.
+
+The seqflow bench (benches/seqflow.sh, set-up in flow/) runs the kit's stock OpenROAD
+flow for swo_seq with CORNERS slow and fast, so the flow repairs both at once with 0.1
+ns of extra hold margin. The bench then times the final database one corner at a time
+in OpenROAD, with parasitics extracted from the routed wires and a 5% early and late
+derate set again after the SDC is read. Routing faults (the router's own check on the
+final database, and unrouted nets) and antenna faults (check_antennas) are counted as
+violations. The SDC treats EN and RSTN as launched by kit flops on the same clock (0.1
+to 0.6 ns after the edge), so the reset's recovery and removal are timed like other
+paths. The final netlist has 21 cells (6 flops, 5 gates, 6 port buffers, 3 clock
+buffers and 1 hold delay), and the bench runs in about 45 s on two cores.
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| setup slack | 2.245 ns | 2.800 ns |
+| hold slack | 0.244 ns | 0.114 ns |
+
+There are no routing or antenna violations (signoff sim, seqflow). These are the
+Liberty corners of sg13g2_stdcell, which are wider than the macro's own corners.
+
+- The stock power grid refused cores of 40 to 55 um (PDN-0185), because its TopMetal1
+  and TopMetal2 straps need about 54 um of core. The block needs about 350 um2 of
+  cells, but the die is 100 um square with a 60 um core.
+- Without the extra hold margin the judged hold slack at fast was only 26 to 40 ps,
+  because the judge's parasitics are the nominal ones. The flow now adds one delay
+  gate on en.
+- The router's own report (5_route_drc.rpt) is empty when clean and is written before
+  the fill cells go in, so the bench runs the router's check on the final database.
+
+## Phase-noise estimate
+
+ngspice has no periodic noise analysis, so phase noise is an estimate by Leeson's
+formula, L(df) = 10 log10[(2FkT/Ps) (f0/(2 Q df))^2 (1 + fc/df)]. The pnoise bench
+(benches/pnoise.py, laotaperosc/phase_noise.py) runs the open-loop core of the openloop
+bench at the reference code, once on the tapered line and once on the best uniform
+ladder by bare Q (configuration 3), and a 14 ns swo_lo transient on each. The uniform
+runs use a copy of swo_core made in the run folder with only the line changed, so both
+lines see the same core and current.
+
+| input | definition |
+|---|---|
+| Rp, f_open | Re(Z) across LP and LN of the open-loop core where the phase of Z crosses zero (5 MHz grid, 10 to 20 GHz) |
+| Q | (f_open / 2) abs(dphi/df) at that crossing |
+| F | the .noise output density of v(LP, LN) at f_open over 4kT Rp |
+| fc | K over the white noise current at the carrier (Sv(f_open) / Rp^2), where K/f + W fits the line current's noise from 1 kHz to 3 MHz |
+| V, f0 | mean zero-to-peak LP - LN and the frequency over the last 3 ns of the transient |
+| Ps | V^2 / (2 Rp) |
+
+The estimate at 1 MHz is -100.17, -100.63 and -98.99 dBc/Hz at tt, slow and fast
+(signoff sim, pnoise, extracted core), which meets the -95 dBc/Hz limit at every corner
+and misses the -100 stretch at fast. The plan expected about -108. The difference is
+fc. The pair's 0.13 um devices put their flicker corner at 16 to 18 MHz against the
+white noise at the carrier, so 1 MHz lies in the 1/f^3 region. The gate resistors add
+a white shelf to the low-frequency spectrum, and a corner taken against that shelf
+would be 0.7 to 0.8 MHz and give about -110 dBc/Hz. We keep the first definition,
+because Leeson's (1 + fc/df) scales the noise at the carrier, and a corner taken
+against the shelf would improve whenever the gate resistors grew noisier.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Q, tapered / uniform | 23.19 / 21.30 | 22.67 / 20.91 | 22.26 / 20.46 |
+| Rp (ohm), tapered / uniform | 555.8 / 510.3 | 537.1 / 495.4 | 540.4 / 496.4 |
+| line swing (mV), tapered / uniform | 951 / 919 | 888 / 856 | 942 / 913 |
+| F, tapered | 4.89 | 4.56 | 4.87 |
+| fc (MHz), tapered | 17.6 | 16.4 | 17.7 |
+| taper gain (dB) | 0.30 | 0.33 | 0.28 |
+
+The taper gains only 0.3 dB against the 3 dB stretch and the 2 dB the plan expected.
+The loaded Q ratio with the devices is 1.09, which is worth 0.74 dB. The class-C core
+is voltage limited, so the taper's higher Rp raises the swing by only 3.4% and Ps
+falls slightly (about -0.1 dB), and F rises with Rp (-0.29 dB) because the device noise
+current is the same on both lines. The open-loop impedance resonates 4.7 to 5% above
+the oscillation, because the broken loop holds the cross-coupled gates at AC ground
+and the pair's Cgd loses its Miller doubling, so f0 comes from the transient. Tail
+noise is common mode in the open core and is not in the estimate.
+
+The bench checks that each kit poly resistor type in the netlist (rppd and rhigh)
+makes 4kTR in .noise (ratio 1.0000 at every corner) and fails on any negative or nan
+noise source. From the noise summary at 15 GHz, the pair gives 75 to 78% of the noise,
+the line 12 to 15%, the buffer 5 to 6%, the bank 3 to 6% and the tail under 1%.
+
+- .noise takes no current output, so the line current is read through a 0 V source and
+  a CCVS on a probe node, which change nothing in the circuit.
+- After `noise`, the spectrum is in the previous plot, and without `setplot previous`
+  wrdata wrote nothing.
+- `ac lin 2` wrote a single row, which the reader refused, so the decks use `lin 3`.
 
 ## Runs outside CI
 
