@@ -39,14 +39,14 @@ rb4 b4_src b4 500
 xlo LOP LON IREF bias_en hold core_en b0 b1 b2 b3 b4 AVDD 0 swo_lo
 xmix LOP LON 0 mixer_load
 
-* Trapezoidal steps of 1 ps read the same frequencies as gear at 0.5 ps to 13 ppm
-* (codes 0 to 4 at tt and slow) in half the time.
+* Trapezoidal steps of 1.5 ps read every frequency 0.1% below gear at 0.5 ps, and the
+* ratio of two codes within 25 ppm (codes 0 to 4 at tt and slow), in a third of the time.
 .options method=trap reltol=1e-4 klu
 .save v(LOP) v(LON) v(b0) v(b4)
 
 .control
 set num_threads=1
-tran 1p 161.5n 0 1p
+tran 1.5p 161.5n 0 1.5p
 wrdata model_steps.txt v(LOP)-v(LON) v(b0) v(b4)
 .endc
 .end

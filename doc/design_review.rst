@@ -214,8 +214,8 @@ the plan gives them, except where the last two sections changed them.
        network is counted.
      - can fail powerdown
      - Pair and follower gates sit at VSS in sleep through their bottom divider
-       resistors. AVDD draws 0.73 uA at fast on the schematic and 0.77 uA extracted
-       (sleep, sign-off run).
+       resistors. AVDD draws 0.73 uA at fast on the schematic, and 0.88 uA extracted
+       with the bank's sized drivers (sleep, clean-clone CI run of 2026-12-23).
      - sleep at fast; make crossings at hot_low
 
 Review of the start scheme, first round
@@ -408,8 +408,8 @@ Review items of the class-C work
      - The tail carries 1.084 mA at slow from 45 uA.
      - openloop, extracted, sign-off run
    * - Leakage
-     - 0.77 uA on AVDD at fast (0.73 uA on the schematic). Item by item, schematic,
-       in the design notes.
+     - 0.88 uA on AVDD at fast with the bank's sized drivers, 0.77 uA before them
+       (0.73 uA on the schematic). Item by item, schematic, in the design notes.
      - sleep, extracted, sign-off run
    * - Buffer gain
      - 0.575, 0.567 and 0.570 at slow, typical and fast (aim 0.6, open).
@@ -502,7 +502,7 @@ seqflow benches were built and run, and each is written as the case that showed 
        comes after the flow's repair.
      - thin margin on seq_hold_fast
      - The flow repairs with 0.1 ns of extra hold margin and adds one delay gate on en.
-     - seqflow prints hold_fast_ns
+     - seqflow prints hold_slack_fast_ns
    * - E9
      - With settled codes, the one-point fit still leaves a slope, with the model
        0.227% high at code 0 and 0.220% low at code 31 at tt (0.292% worst at slow).
@@ -513,9 +513,22 @@ seqflow benches were built and run, and each is written as the case that showed 
        because the model is within 0.076% over codes 9 to 16 at every corner.
      - model at every corner; signoff/pending
    * - E10
-     - The model bench takes about 27 minutes a corner (161.5 ns of transient on the
-       extracted core), and its planted fault reruns it at every corner.
-     - costs the CI aim
-     - Trapezoidal steps of 1 ps in place of gear at 0.5 ps halve the time, with the
-       same frequencies to 13 ppm. The README gives the wall time of the CI run.
+     - With trapezoidal steps of 1 ps the model bench took 27 minutes a corner (161.5 ns
+       of transient on the extracted core). It starts last in the sign-off, and its
+       planted fault reruns it on two cores, so the clean-clone CI run took 103
+       minutes to the macro's verdict, against the two hours it is allowed.
+     - would risk CI's time limit
+     - The committed bench steps at 1.5 ps, which runs in about 19 minutes a corner and
+       reads the worst error 0.013 to 0.014% higher. A whole CI run is then estimated
+       at about 85 minutes (not run). Gear at 0.5 ps would take twice as long as
+       trapezoidal at 1 ps.
      - .ci/run's own print
+   * - E11
+     - The sign-off refused the planted fault bank_bits_reversed, because the row it
+       fails, model_agreement, already fails at tt and slow without it, so it can
+       catch nothing. With the bits reversed the bench reads 8.35%, 9.21% and 7.47%
+       at tt, slow and fast.
+     - the fault can't be shown caught while the row is open
+     - Listed as open (laotaperosc:faults:bank_bits_reversed), as the sign-off asks,
+       until model_agreement passes.
+     - signoff/pending

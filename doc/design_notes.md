@@ -207,11 +207,12 @@ lowers the line's own parallel resistance. We took 12 um, which carries 15 fF le
 fixed load than 16 um for 0.04 less loop gain. The row (at least 2) is met at every
 corner. The 2.3 aimed for at slow is missed by 8%.
 
-Simulation time follows the device count. The extracted pair, tail and bank hold 625
+Simulation time follows the device count. The extracted pair, tail and bank held 625
 device instances, against 225 in their schematics, because every finger is a device,
-and a transient of swo_lo takes about four times as long (tt, one core). The tune and
+and a transient of swo_lo took about four times as long (tt, one core). With the bank's
+drivers sized per bit (see Frequency model) they hold 645. The tune and
 wake decks use KLU, which gave the same code-0 frequency to 1e-12 and ran 18% faster.
-The sign-off allows tune, wake and trim 90 minutes a run.
+The sign-off allows tune, wake, trim and model 90 minutes a run.
 
 ## Frequency model
 
@@ -233,9 +234,13 @@ The stepped transient showed how slowly the bank switches:
 | 3 | 4.5 ns holds, trapezoidal steps of 1 ps | 0.28 / 0.35 / 0.19% | yes |
 | 4 | code 0 held to 22 ns, after the gates have recovered | 0.227 / 0.292 / 0.178% | yes |
 
+Attempts 2 to 4 are `signoff sim` runs of the model bench on the extracted core, and
+attempt 4 was repeated in the clean-clone CI run of 2026-12-23 with the same figures.
+
 - With minimum-size drivers, bit 4 took about 16 ns to switch on and 9 ns to switch
   off. Drivers scaled with each bit's gate load settle the extracted bank alone in 1.4
-  to 1.9 ns.
+  to 1.9 ns. Their leakage raises the sleep current at fast from 0.77 to 0.88 uA
+  (sleep, extracted, clean-clone CI run of 2026-12-23), against the 2 uA limit.
 - In the oscillating core a bit that turns on still moves the frequency only 1.5 ns
   after its edge at tt and 2.5 to 3 ns at slow, and the frequency has settled to 20
   ppm 2 ns and 3.5 ns after the edge. The off side nodes sit at AVDD, and the switch
@@ -249,6 +254,13 @@ The stepped transient showed how slowly the bank switches:
 - Trapezoidal integration at 1 ps gave the same frequencies as gear at 0.5 ps to 13
   ppm in half the time, where gear at 1 ps read 0.22% low. The tune and wake benches
   keep gear at 0.5 ps.
+- The CI run took 52 minutes for the sign-off's rows, because the model bench starts
+  last, and its planted fault reruns the bench on two cores, so three corners take
+  two rounds. To keep CI well inside its two hours, the committed bench takes
+  trapezoidal steps of 1.5 ps, which read every frequency 0.1% low and run in about
+  19 minutes a corner. The fit takes up most of that offset, and the worst error
+  reads 0.240, 0.306 and 0.192% at tt, slow and fast (`signoff sim`, model,
+  extracted), 0.013 to 0.014% above attempt 4.
 
 - In attempt 3 code 0 was read at 13 to 14 ns, while the pair's gates were still
   recovering from bias_hold and the frequency still rose by 0.006% every 0.5 ns.
@@ -268,6 +280,11 @@ four recorded attempts. Trim is not affected, because the codes it picks lie wit
 five codes of the reference code, where the model is within 0.076% at every corner
 (codes 9 to 16, attempt 4). The frequencies in the table above are those of the model
 bench runs with `signoff sim`, on the extracted core.
+
+With the bank bits reversed at swo_core (the planted fault bank_bits_reversed), the
+bench reads 8.35, 9.21 and 7.47% at tt, slow and fast, and the codes are not monotonic
+(clean-clone CI run of 2026-12-23). The sign-off can't count the fault as caught while
+model_agreement fails without it, so the fault is listed as open as well.
 
 ## Sequencer bench and flow
 
@@ -337,8 +354,8 @@ lines see the same core and current.
 | V, f0 | mean zero-to-peak LP - LN and the frequency over the last 3 ns of the transient |
 | Ps | V^2 / (2 Rp) |
 
-The estimate at 1 MHz is -100.17, -100.63 and -98.99 dBc/Hz at tt, slow and fast
-(signoff sim, pnoise, extracted core), which meets the -95 dBc/Hz limit at every corner
+The estimate at 1 MHz is -100.17, -100.61 and -98.99 dBc/Hz at tt, slow and fast
+(clean-clone CI run of 2026-12-23, pnoise, extracted core), which meets the -95 dBc/Hz limit at every corner
 and misses the -100 stretch at fast. The plan expected about -108. The difference is
 fc. The pair's 0.13 um devices put their flicker corner at 16 to 18 MHz against the
 white noise at the carrier, so 1 MHz lies in the 1/f^3 region. The gate resistors add
@@ -349,9 +366,9 @@ against the shelf would improve whenever the gate resistors grew noisier.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Q, tapered / uniform | 23.19 / 21.30 | 22.67 / 20.91 | 22.26 / 20.46 |
-| Rp (ohm), tapered / uniform | 555.8 / 510.3 | 537.1 / 495.4 | 540.4 / 496.4 |
-| line swing (mV), tapered / uniform | 951 / 919 | 888 / 856 | 942 / 913 |
+| Q, tapered / uniform | 23.19 / 21.30 | 22.66 / 20.90 | 22.26 / 20.46 |
+| Rp (ohm), tapered / uniform | 555.7 / 510.2 | 537.0 / 495.3 | 540.3 / 496.3 |
+| line swing (mV), tapered / uniform | 951 / 919 | 885 / 853 | 942 / 913 |
 | F, tapered | 4.89 | 4.56 | 4.87 |
 | fc (MHz), tapered | 17.6 | 16.4 | 17.7 |
 | taper gain (dB) | 0.30 | 0.33 | 0.28 |
