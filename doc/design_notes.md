@@ -142,10 +142,10 @@ and code 31 cleared 14.4 GHz by 1.0% (sign-off run, schematic).
 The drawn pair, tail and bank raise the fixed load to 257 fF (make model, extracted,
 typical), mostly through the bank (99 fF empty, see The drawn core) and the pair
 (125 fF). The line now sits at 24.93 GHz and the bank unit is 2.82 um, which gives bits
-of 3.55, 7.02, 14.04, 28.08 and 56.31 fF (shipped model, from the bank alone). The small-signal model runs
-0.5 to 0.7% above the tune bench, and code 31 moves up 1.9% from typical to fast, so
-we centred the small-signal range at 15.87 and 14.10 GHz. The tune bench then gives
-(sign-off run, extracted):
+of 3.55, 7.02, 14.04, 28.08 and 56.31 fF (shipped model, from the bank alone). The
+small-signal model runs 0.5 to 0.7% above the tune bench, and code 31 moves up 1.9%
+from typical to fast, so we centred the small-signal range at 15.87 and 14.10 GHz.
+The tune bench then gives (sign-off run, extracted):
 
 | corner | code 0 (GHz) | code 31 (GHz) | reference code 14 (GHz) | step near 15 GHz |
 |---|---|---|---|---|
@@ -210,8 +210,8 @@ corner. The 2.3 aimed for at slow is missed by 8%.
 Simulation time follows the device count. The extracted pair, tail and bank held 625
 device instances, against 225 in their schematics, because every finger is a device,
 and a transient of swo_lo took about four times as long (tt, one core). With the bank's
-drivers sized per bit (see Frequency model) they hold 645. The tune and
-wake decks use KLU, which gave the same code-0 frequency to 1e-12 and ran 18% faster.
+drivers sized per bit (see Frequency model) they hold 645. The tune and wake decks use
+KLU, which gave the same code-0 frequency to 1e-12 and ran 18% faster.
 The sign-off allows tune, wake, trim and model 90 minutes a run.
 
 ## Frequency model
@@ -251,6 +251,9 @@ attempt 4 was repeated in the clean-clone CI run of 2026-12-23 with the same fig
 - With 6 ns holds, the frequency over 3.5 to 4.5 ns after each edge differs from that
   over 5 to 6 ns by at most 0.002% (codes 0 to 4, tt and slow), so each code now holds
   4.5 ns. A trim loop must also wait about 4 ns after a code change before it counts.
+- In attempt 3 code 0 was read at 13 to 14 ns, while the pair's gates were still
+  recovering from bias_hold and the frequency still rose by 0.006% every 0.5 ns.
+  Holding code 0 to 22 ns took 0.05 to 0.06% off the error at code 0.
 - Trapezoidal integration at 1 ps gave the same frequencies as gear at 0.5 ps to 13
   ppm in half the time, where gear at 1 ps read 0.22% low. The tune and wake benches
   keep gear at 0.5 ps.
@@ -261,10 +264,6 @@ attempt 4 was repeated in the clean-clone CI run of 2026-12-23 with the same fig
   19 minutes a corner. The fit takes up most of that offset, and the worst error
   reads 0.240, 0.306 and 0.192% at tt, slow and fast (`signoff sim`, model,
   extracted), 0.013 to 0.014% above attempt 4.
-
-- In attempt 3 code 0 was read at 13 to 14 ns, while the pair's gates were still
-  recovering from bias_hold and the frequency still rose by 0.006% every 0.5 ns.
-  Holding code 0 to 22 ns took 0.05 to 0.06% off the error at code 0.
 
 The remaining error is a slope across the range, with the model high at code 0 and low
 at code 31 (attempt 4: +0.227% and -0.220% at tt). The .ac load of the core is close to
@@ -278,8 +277,7 @@ the whole load can't follow a part that moves with the code, and the one-point f
 leaves about 0.2 to 0.3% at the ends against the 0.2% limit. The row stays open with
 four recorded attempts. Trim is not affected, because the codes it picks lie within
 five codes of the reference code, where the model is within 0.076% at every corner
-(codes 9 to 16, attempt 4). The frequencies in the table above are those of the model
-bench runs with `signoff sim`, on the extracted core.
+(codes 9 to 16, attempt 4).
 
 With the bank bits reversed at swo_core (the planted fault bank_bits_reversed), the
 bench reads 8.35, 9.21 and 7.47% at tt, slow and fast, and the codes are not monotonic
