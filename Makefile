@@ -7,7 +7,7 @@ CELLS := swo_pair swo_tail swo_bank swo_buf
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 .PHONY: all cells deps test wake signoff datasheet plots clean
-all: cells seq ladders layout
+all: cells seq ladders layout merged
 
 # XSCHEM NETLISTS
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)

@@ -22,17 +22,24 @@ layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $^ -o doc/img
 
 # EXTRACTED NETLISTS
-# The same extraction that the sign-off simulates, for the frequency model.
+# Magic's extraction gives every finger its own device. The sign-off and the model
+# simulate the merged copy, with one device for each set of parallel fingers.
 EXTRACTED := $(LAYOUT_CELLS:%=$(BUILD)/extracted/%.spice)
-MODEL_CELLS := $(EXTRACTED) $(BUILD)/cells/swo_buf.spice
+MERGED := $(LAYOUT_CELLS:%=$(BUILD)/merged/%.spice)
+MODEL_CELLS := $(MERGED) $(BUILD)/cells/swo_buf.spice
 
-.PHONY: extracted model
+.PHONY: extracted merged model
 
 extracted: $(EXTRACTED)
+merged: $(MERGED)
 
 $(EXTRACTED) &: $(LAYOUT_GDS) $(LAYOUT_CELLS:%=$(BUILD)/cells/%.spice)
-	signoff extract signoff/laotaperosc.toml $(LAYOUT_CELLS) > $(BUILD)/layout/extract.log 2>&1 \
+	signoff extract layout/extract.toml $(LAYOUT_CELLS) > $(BUILD)/layout/extract.log 2>&1 \
 	    || { cat $(BUILD)/layout/extract.log; exit 1; }
+
+$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice scripts/merge_fingers.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/merge_fingers.py $< -o $@
 
 # Regenerates the shipped typical model, which is committed. MODEL_OUT writes it
 # elsewhere, as the staleness test does.
