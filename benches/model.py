@@ -25,7 +25,8 @@ def schedule(text):
 
 
 def code_frequencies(time, lo, bit0, bit4, first, step):
-    """Frequency of every code over the last nanosecond before the counter moves on.
+    """Frequency of every code over the last nanosecond before the counter moves on,
+    corrected for the trapezoidal step.
 
     The counter's lowest and highest bits are checked there against the code.
     """
@@ -40,7 +41,7 @@ def code_frequencies(time, lo, bit0, bit4, first, step):
             high = np.interp(middle, time, trace) > 0.5 * (trace.max() + trace.min())
             if high != bool(code >> bit & 1):
                 raise measure.MeasureError(f"bit {bit} is {'high' if high else 'low'} at code {code} ({middle * 1e9:.2f} ns)")
-        frequencies.append(measure.frequency(time, lo, end - WINDOW, end))
+        frequencies.append(measure.trapezoidal_frequency(time, lo, end - WINDOW, end))
     return np.array(frequencies)
 
 

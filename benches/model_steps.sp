@@ -3,8 +3,8 @@
 .include ../spice/mixer_load.spice
 .include ../spice/iref_source.spice
 
-* Code 0 holds until the pair's gates have recovered from bias_hold (19.6 ns at the
-* slowest corner), then every code holds for one step. A bit that turns on moves the
+* Code 0 holds until the gates have settled from the start, then every code holds for
+* one step. A bit that turns on moves the
 * frequency 1.5 to 3 ns after its edge, because its side nodes discharge through the
 * bias resistors first, so each step is 4.5 ns.
 .param first=22n step=4.5n edge=20p
@@ -14,12 +14,13 @@ vavdd AVDD 0 {vdd}
 vvref VREF 0 {vdd}
 xref IREF VREF 0 iref_source
 
-* ENABLES ONE CYCLE APART AS THE SEQUENCER GIVES THEM
-vbias bias_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
+* ENABLES
+* The bias is up from the operating point, as in the tune bench.
+vbias bias_src 0 {vdd}
 rbias bias_src bias_en 500
-vhold hold_src 0 pwl(0 0 0.2n 0 0.25n {vdd} 8.2n {vdd} 8.25n 0)
+vhold hold_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
 rhold hold_src hold 500
-vcore core_src 0 pwl(0 0 4.2n 0 4.25n {vdd})
+vcore core_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
 rcore core_src core_en 500
 
 * CODE COUNTER
@@ -39,8 +40,8 @@ rb4 b4_src b4 500
 xlo LOP LON IREF bias_en hold core_en b0 b1 b2 b3 b4 AVDD 0 swo_lo
 xmix LOP LON 0 mixer_load
 
-* Trapezoidal steps of 1.5 ps read every frequency 0.1% below gear at 0.5 ps, and the
-* ratio of two codes within 25 ppm (codes 0 to 4 at tt and slow), in a third of the time.
+* Trapezoidal steps of 1.5 ps read every frequency about 0.18% low, which the bench
+* takes out code by code.
 .options method=trap reltol=1e-4 klu
 .save v(LOP) v(LON) v(b0) v(b4)
 

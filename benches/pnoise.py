@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = pathlib.Path.cwd()
 sys.path.insert(0, str(ROOT))
-from laotaperosc import line, measure, model, phase_noise, trim
+from laotaperosc import line, loads, measure, model, phase_noise, trim
 
 SHIPPED = ROOT / "laotaperosc/shipped_model.json"
 RESISTOR_TOLERANCE = 0.03
@@ -103,10 +103,10 @@ def open_loop(folder, temperature):
 
 
 def swing(folder):
-    """Zero-to-peak line swing and frequency over the end of the transient."""
+    """Zero-to-peak line swing, frequency and its drift over the end of the transient."""
     time, (value,) = measure.read_wrdata(folder / "line.txt", 1)
     amplitude = phase_noise.settled_swing(time, value, WINDOW, SETTLED)
-    return amplitude, measure.frequency(time, value, time[-1] - WINDOW, time[-1])
+    return (amplitude, *measure.settled_frequency(time, value))
 
 
 def estimate(folder, line_name, code, temperature):
@@ -116,10 +116,12 @@ def estimate(folder, line_name, code, temperature):
     figures = open_loop(folder, temperature)
 
     lo = core_on(folder, line_name)
-    run(folder, "lo", deck("pnoise_lo.sp", f"swo_lo on {line_name} at code {code}",
-                           [(f".include {ROOT}/spice/swo_lo.spice\n", f".include {lo}\n"),
-                            (".param code=14\n", f".param code={code}\n")]))
-    figures["swing"], figures["f0"] = swing(folder)
+    preamble = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    text = loads.lo_deck(preamble, code, "v(xlo.lp) v(xlo.ln)", "line.txt v(xlo.lp)-v(xlo.ln)")
+    if text.count(f".include {ROOT}/spice/swo_lo.spice\n") != 1:
+        raise BenchError("benches/tune.sp: expected one include of spice/swo_lo.spice")
+    run(folder, "lo", text.replace(f".include {ROOT}/spice/swo_lo.spice\n", f".include {lo}\n"))
+    figures["swing"], figures["f0"], figures["drift"] = swing(folder)
 
     figures["power"] = phase_noise.signal_power(figures["swing"], figures["rp"])
     figures["curve"] = phase_noise.leeson(OFFSETS, figures["f0"], figures["q"], figures["factor"], figures["power"],
@@ -132,6 +134,7 @@ def estimate(folder, line_name, code, temperature):
 def report(prefix, figures):
     print(f"{prefix}pn1m_dbc = {figures['pn']:.2f}")
     print(f"{prefix}f_ghz = {figures['f0'] * 1e-9:.4f}")
+    print(f"{prefix}drift_pct = {abs(figures['drift']) * 100:.4f}")
     print(f"{prefix}f_open_ghz = {figures['f_open'] * 1e-9:.4f}")
     print(f"{prefix}q = {figures['q']:.3f}")
     print(f"{prefix}rp_ohm = {figures['rp']:.2f}")

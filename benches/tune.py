@@ -2,27 +2,18 @@ import os
 import sys
 
 sys.path.insert(0, os.getcwd())
-from laotaperosc import measure, model, trim
+from laotaperosc import measure
 
-WINDOW = 3e-9
-SHIPPED = "laotaperosc/shipped_model.json"
-
-
-def code_frequency(folder, code):
-    time, (lo,) = measure.read_wrdata(os.path.join(folder, f"tune_{code}.txt"), 1)
-    return measure.frequency(time, lo, time[-1] - WINDOW, time[-1])
+CODES = (0, 31)
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    reference = trim.reference_code(model.ModelParams.load(SHIPPED))
-    f0, f31, f_reference, f_next = (code_frequency(folder, code) for code in (0, 31, reference, reference + 1))
-    print(f"f_code0_ghz = {f0 * 1e-9:.4f}")
-    print(f"f_code31_ghz = {f31 * 1e-9:.4f}")
-    print(f"reference_code = {reference}")
-    print(f"f_reference_ghz = {f_reference * 1e-9:.4f}")
-    print(f"f_next_ghz = {f_next * 1e-9:.4f}")
-    print(f"step_pct = {(f_reference - f_next) / f_reference * 100:.4f}")
+    for code in CODES:
+        time, (lo,) = measure.read_wrdata(os.path.join(folder, f"tune_{code}.txt"), 1)
+        frequency, drift = measure.settled_frequency(time, lo)
+        print(f"f_code{code}_ghz = {frequency * 1e-9:.4f}")
+        print(f"drift_code{code}_pct = {abs(drift) * 100:.4f}")
 
 
 if __name__ == "__main__":

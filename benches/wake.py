@@ -30,7 +30,7 @@ def main():
     settle = measure.settle_time(time, lo, t_en, band=0.1, final_window=FINAL_WINDOW)
     swing = measure_swing(time, lo, end)
     core_swing = measure_swing(time, core, end)
-    f_lo = measure.frequency(time, lo, end - FINAL_WINDOW, end)
+    f_lo = measure.trapezoidal_frequency(time, lo, end - FINAL_WINDOW, end)
 
     # START SEED
     window = (time >= t_core + SEED_DELAY - 0.1e-9) & (time <= t_core + SEED_DELAY + 0.1e-9)

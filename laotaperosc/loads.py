@@ -7,6 +7,7 @@ from laotaperosc import model
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE_DECK = ROOT / "benches/load_ac.sp"
 BANK_DECK = ROOT / "benches/bank_ac.sp"
+TUNE_DECK = ROOT / "benches/tune.sp"
 
 CORE_LINE = re.compile(r"^code (\d+) g = (\S+) b = (\S+)$")
 BANK_LINE = re.compile(r"^c_bit(\d)_ff = (\S+)$")
@@ -27,6 +28,22 @@ def deck(template, preamble):
     title, body = pathlib.Path(template).read_text().split("\n", 1)
     return f"{title}\n{preamble}{body.replace('.include ../', f'.include {ROOT}/')}"
 
+
+
+def lo_deck(preamble, code, save, write):
+    """The tune bench's swo_lo circuit and transient at one code, with its own probes.
+
+    save lists the vectors to keep and write is the rest of a wrdata line (file and
+    expressions).
+    """
+    text = deck(TUNE_DECK, preamble)
+    circuit, control = text.split(".control", 1)
+    transient = re.search(r"^\s*(tran .+)$", control, re.MULTILINE)
+    if not transient or circuit.count(".param code=0\n") != 1 or circuit.count(".save ") != 1:
+        raise RunError(f"{TUNE_DECK.name} needs one '.param code=0', one .save and a tran line")
+    circuit = circuit.replace(".param code=0\n", f".param code={code}\n")
+    circuit = re.sub(r"(?m)^\.save .*$", f".save {save}", circuit)
+    return f"{circuit}.control\nset num_threads=1\n{transient.group(1)}\nwrdata {write}\n.endc\n.end\n"
 
 def run(text, folder, name, env=None):
     folder = pathlib.Path(folder)

@@ -100,6 +100,45 @@ def frequency(time, value, start, stop):
     return float((times.size - 1) / (times[-1] - times[0]))
 
 
+
+# INTEGRATION STEP AND SETTLING
+def trapezoidal_frequency(time, value, start, stop):
+    """Frequency in [start, stop] of a trace from trapezoidal steps, corrected for the step.
+
+    The trapezoidal rule advances an oscillator's phase by 2 atan(w h / 2) a step, not w h,
+    so the trace runs slow by close to (w h)^2 / 12. For equal steps the true frequency of
+    a reading f_m is tan(pi f_m h) / (pi h). Unequal steps (a source's breakpoints) lose
+    phase as h^3, so they take the step whose cube, averaged over time, is theirs.
+    """
+    measured = frequency(time, value, start, stop)
+    time = np.asarray(time, dtype=float)
+    steps = np.diff(time[(time >= start) & (time <= stop)])
+    if steps.size < 2 or not np.all(steps > 0.0):
+        raise MeasureError(f"no time steps between {start:g} and {stop:g} s")
+    step = math.sqrt(float(np.sum(steps**3) / np.sum(steps)))
+    angle = math.pi * measured * step
+    if not angle < 0.15:
+        raise MeasureError(f"step {step:g} s is too coarse for {measured:g} Hz")
+    return math.tan(angle) / (math.pi * step)
+
+
+def settled_frequency(time, value, window=3e-9, later=5e-9, reading=trapezoidal_frequency):
+    """(frequency, drift) at the end of a trace.
+
+    The frequency is read over the last window seconds, and the drift is its fractional
+    change from the same reading taken later seconds earlier.
+    """
+    time = np.asarray(time, dtype=float)
+    if not window > 0.0 or not later > 0.0:
+        raise MeasureError("window and delay must be positive")
+    end = float(time[-1])
+    if end - later - window < time[0]:
+        raise MeasureError(f"trace of {end - time[0]:g} s is shorter than {later + window:g} s")
+    last = reading(time, value, end - window, end)
+    earlier = reading(time, value, end - later - window, end - later)
+    return last, (last - earlier) / last
+
+
 # ENVELOPE AND SETTLING
 def envelope(time, value):
     """Zero-to-peak amplitude of every full cycle between rising zero crossings.

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import os
 import pathlib
 import subprocess
@@ -42,7 +43,8 @@ def wake_trace(folder, amplitude=0.4, f=15e9, t_en=1e-9, t_core=9e-9, t_ready=21
     time = np.arange(0.0, 40e-9, STEP)
     growth = np.clip((time - t_core) / (settle - t_core), 0.0, 1.0)
     envelope = amplitude * growth
-    lo = envelope * np.sin(2 * np.pi * f * time)
+    # the rate at which trapezoidal steps carry an oscillator of f
+    lo = envelope * np.sin(2 * np.arctan(np.pi * f * STEP) / STEP * time)
     core = 2 * lo + 1e-3 * (time > t_core)
     nb = 0.5 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.5e-9))
     vbn = 0.8 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 1e-9))
@@ -62,7 +64,7 @@ def test_wake_known_answers(tmp_path):
     result, figures = run("wake.py", tmp_path, SIGNOFF_VDD="1.2", SIGNOFF_DVDD="1.0")
     assert result.returncode == 0, result.stderr
     assert figures["swing_mv"] == pytest.approx(400, rel=0.01)
-    assert figures["f_ghz"] == pytest.approx(15.0, rel=1e-4)
+    assert figures["f_ghz"] == pytest.approx(15.0, rel=1e-5)
     assert figures["ready_ns"] == pytest.approx(20.0, abs=0.01)
     assert figures["core_en_ns"] == pytest.approx(8.0, abs=0.01)
     # the envelope enters the 10% band at 90% of a linear ramp from 9 to 14 ns
@@ -107,24 +109,44 @@ def test_wake_no_oscillation_fails(tmp_path):
     assert result.returncode != 0
 
 
-def tune_traces(folder, frequencies):
-    time = np.arange(0.0, 13e-9, STEP)
+def tune_traces(folder, frequencies, step=1.5e-12, stop=35e-9, moved=None):
+    """Trapezoidal-rate sines, one file a code; moved = (code, Hz, from) shifts one code late."""
+    time = np.arange(0.0, stop + step / 2, step)
     for code, f in frequencies.items():
-        write_trace(folder / f"tune_{code}.txt", time, 0.3 * np.sin(2 * np.pi * f * time))
+        rate = np.full(time.shape, math.atan(math.pi * f * step) / (math.pi * step))
+        if moved and moved[0] == code:
+            rate[time >= moved[2]] = math.atan(math.pi * moved[1] * step) / (math.pi * step)
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[:-1] * step)))
+        write_trace(folder / f"tune_{code}.txt", time, 0.3 * np.sin(phase))
 
 
 def test_tune_known_answers(tmp_path):
-    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, REFERENCE: 15.0e9, REFERENCE + 1: 14.95e9})
+    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9})
     result, figures = run("tune.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["f_code0_ghz"] == pytest.approx(15.8, rel=1e-4)
-    assert figures["f_code31_ghz"] == pytest.approx(14.2, rel=1e-4)
-    assert figures["reference_code"] == REFERENCE
-    assert figures["step_pct"] == pytest.approx(0.05 / 15.0 * 100, rel=0.02)
+    assert figures["f_code0_ghz"] == pytest.approx(15.8, rel=1e-5)
+    assert figures["f_code31_ghz"] == pytest.approx(14.2, rel=1e-5)
+    assert figures["drift_code0_pct"] < 0.0002 and figures["drift_code31_pct"] < 0.0002
+
+
+@pytest.mark.parametrize("late", [14.203e9, 14.197e9])
+def test_tune_prints_the_drift_of_a_late_move(tmp_path, late):
+    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9}, moved=(31, late, 30e-9))
+    result, figures = run("tune.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["f_code31_ghz"] == pytest.approx(late * 1e-9, rel=1e-5)
+    assert figures["drift_code31_pct"] == pytest.approx(abs(late - 14.2e9) / late * 100, rel=0.02)
+    assert figures["drift_code0_pct"] < 0.0002
 
 
 def test_tune_missing_code_fails(tmp_path):
-    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9, REFERENCE: 15.0e9})
+    tune_traces(tmp_path, {0: 15.8e9})
+    result, figures = run("tune.py", tmp_path)
+    assert result.returncode != 0
+
+
+def test_tune_short_trace_fails(tmp_path):
+    tune_traces(tmp_path, {0: 15.8e9, 31: 14.2e9}, stop=7e-9)
     result, figures = run("tune.py", tmp_path)
     assert result.returncode != 0
 
@@ -140,7 +162,8 @@ def model_bench():
 def counter_trace(frequencies, first=14e-9, hold=2e-9, swap=False):
     time = np.arange(0.0, first + 31 * hold + STEP / 2, STEP)
     code = np.clip(np.ceil((time - first) / hold), 0, 31).astype(int)
-    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies)[code]) * STEP
+    rate = np.arctan(np.pi * np.asarray(frequencies)[code] * STEP) / (np.pi * STEP)
+    phase = 2 * np.pi * np.cumsum(rate) * STEP
     bit0, bit4 = 1.2 * (code & 1), 1.2 * (code >> 4 & 1)
     return time, np.sin(phase), *((bit4, bit0) if swap else (bit0, bit4))
 
@@ -149,7 +172,7 @@ def test_model_bench_reads_every_code():
     bench = model_bench()
     frequencies = np.linspace(15.8e9, 14.0e9, 32)
     measured = bench.code_frequencies(*counter_trace(frequencies), 14e-9, 2e-9)
-    assert measured == pytest.approx(frequencies, rel=2e-4, abs=0.0)
+    assert measured == pytest.approx(frequencies, rel=2e-5, abs=0.0)
 
 
 def test_model_bench_refuses_a_misread_counter():

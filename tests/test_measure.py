@@ -307,3 +307,75 @@ def test_code_sweeps_refuse_bad_input(frequencies):
         measure.falls_with_code(frequencies)
     with pytest.raises(measure.MeasureError):
         measure.code_step(frequencies, 15.0e9)
+
+
+# INTEGRATION STEP AND SETTLING
+def trapezoidal_sine(f, step, stop):
+    """A sine as the trapezoidal rule gives it, at the slower rate of 2 atan(w h / 2) a step."""
+    time = np.arange(0.0, stop + 0.5 * step, step)
+    slow = math.atan(math.pi * f * step) / (math.pi * step)
+    return time, np.sin(2 * math.pi * slow * time + 0.3)
+
+
+@pytest.mark.parametrize("step", [0.5e-12, 1e-12, 1.5e-12, 2e-12])
+def test_trapezoidal_frequency_takes_out_the_step(step):
+    time, value = trapezoidal_sine(15.0e9, step, 12e-9)
+    assert measure.frequency(time, value, 6e-9, 12e-9) < 15.0e9 * (1 - 0.2 * (2 * math.pi * 15e9 * step) ** 2 / 12)
+    assert measure.trapezoidal_frequency(time, value, 6e-9, 12e-9) == pytest.approx(15.0e9, rel=1e-6, abs=0.0)
+
+
+def test_trapezoidal_frequency_takes_unequal_steps():
+    # Steps of 1 ps with every fifth cut to 0.25 ps, as a clock's breakpoints do.
+    steps = np.tile([1e-12, 1e-12, 1e-12, 1e-12, 0.25e-12], 3000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.arctan(np.pi * 15.0e9 * steps))))
+    value = np.sin(phase + 0.3)
+    found = measure.trapezoidal_frequency(time, value, 5e-9, time[-1])
+    assert found == pytest.approx(15.0e9, rel=1e-6, abs=0.0)
+    # a single 0.85 ps step would leave 160 ppm
+    assert abs(found / (math.tan(math.pi * measure.frequency(time, value, 5e-9, time[-1]) * 0.85e-12)
+                        / (math.pi * 0.85e-12)) - 1) > 1e-4
+
+
+def test_trapezoidal_frequency_takes_a_cut_last_step():
+    time, value = trapezoidal_sine(15.0e9, 1e-12, 12e-9)
+    time = np.append(time, time[-1] + 0.4e-12)
+    value = np.append(value, value[-1])
+    found = measure.trapezoidal_frequency(time, value, time[-1] - 6e-9, time[-1])
+    assert found == pytest.approx(15.0e9, rel=1e-6, abs=0.0)
+
+
+def test_trapezoidal_frequency_refuses_a_coarse_step():
+    time, value = trapezoidal_sine(15.0e9, 4e-12, 12e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_frequency(time, value, 2e-9, 12e-9)
+
+
+def two_tone(first, second, switch, stop=20e-9, step=0.25e-12):
+    """A sine at first Hz that continues in phase at second Hz from switch on."""
+    time = np.arange(0.0, stop + 0.5 * step, step)
+    phase = np.where(time < switch, first * time, first * switch + second * (time - switch))
+    return time, np.sin(2 * math.pi * phase)
+
+
+@pytest.mark.parametrize("first, second", [(15.0e9, 15.003e9), (15.003e9, 15.0e9)])
+def test_settled_frequency_reads_the_end_and_its_drift(first, second):
+    time, value = two_tone(first, second, 15e-9)
+    found, drift = measure.settled_frequency(time, value, reading=measure.frequency)
+    assert found == pytest.approx(second, rel=1e-8, abs=0.0)
+    assert drift == pytest.approx((second - first) / second, rel=1e-3, abs=0.0)
+
+
+def test_settled_frequency_of_a_steady_sine_has_no_drift():
+    time, value = trapezoidal_sine(15.0e9, 1e-12, 20e-9)
+    found, drift = measure.settled_frequency(time, value)
+    assert found == pytest.approx(15.0e9, rel=1e-6, abs=0.0)
+    assert abs(drift) < 1e-6
+
+
+def test_settled_frequency_needs_both_windows():
+    time, value = trapezoidal_sine(15.0e9, 1e-12, 7e-9)
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        measure.settled_frequency(time, value)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_frequency(time, value, window=0.0)

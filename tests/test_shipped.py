@@ -32,8 +32,6 @@ def test_decks_run_the_reference_code(shipped):
     reference = trim.reference_code(shipped)
     for deck in ("wake.sp", "sleep.sp"):
         assert int(deck_param(deck, "refcode")) == reference, deck
-    codes = re.search(r"^foreach c (.+)$", (ROOT / "benches/tune.sp").read_text(), re.MULTILINE).group(1).split()
-    assert [int(code) for code in codes[2:]] == [reference, reference + 1]
 
 
 def test_ladder_bench_loads_match_the_model(shipped):
