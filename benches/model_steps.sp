@@ -40,14 +40,15 @@ rb4 b4_src b4 500
 xlo LOP LON IREF bias_en hold core_en b0 b1 b2 b3 b4 AVDD 0 swo_lo
 xmix LOP LON 0 mixer_load
 
-* Trapezoidal steps of 1.5 ps read every frequency about 0.18% low, which the bench
-* takes out code by code.
+* Trapezoidal steps of 2 ps read every frequency about 0.32% low, which the bench takes
+* out code by code. What is left is a few tens of ppm and nearly the same at every code,
+* so the one-point fit takes it up.
 .options method=trap reltol=1e-4 klu
 .save v(LOP) v(LON) v(b0) v(b4)
 
 .control
 set num_threads=1
-tran 1.5p 161.5n 0 1.5p
+tran 2p 161.5n 0 2p
 wrdata model_steps.txt v(LOP)-v(LON) v(b0) v(b4)
 .endc
 .end

@@ -1,7 +1,7 @@
 # SWEEPS OUTSIDE CI
 # Each writes its figures to build/sweeps/NAME.log; doc/design_notes.md records them.
 # A run that misses a row still lets the others run, and the target fails at the end.
-CROSSINGS := cold_high hot_low ff_wcs ss_bcs
+CROSSINGS := cold_high hot_low ff_wcs ss_bcs ss_bcs_hot_high ff_wcs_cold_low
 SWEEPS := $(BUILD)/sweeps
 
 .PHONY: crossings wake-mismatch wake-reltol
@@ -13,7 +13,7 @@ crossings: all
 	    signoff sim sweeps/crossings.toml openloop tune sleep --corner $$corner \
 	        --out $(SWEEPS)/crossings.$$corner >> $(SWEEPS)/crossings.log 2>&1 || status=1; \
 	done; \
-	for corner in cold_high hot_low; do \
+	for corner in cold_high hot_low ss_bcs_hot_high ff_wcs_cold_low; do \
 	    signoff sim sweeps/crossings.toml wake --corner $$corner \
 	        --out $(SWEEPS)/crossings.wake.$$corner >> $(SWEEPS)/crossings.log 2>&1 || status=1; \
 	done; \
@@ -21,7 +21,7 @@ crossings: all
 
 wake-mismatch: all
 	@mkdir -p $(SWEEPS)
-	signoff sim sweeps/mismatch.toml wake --corner slow --samples 8 \
+	signoff sim sweeps/mismatch.toml wake --corner slow_hot --samples 8 \
 	    --out $(SWEEPS)/wake-mismatch > $(SWEEPS)/wake-mismatch.log 2>&1; \
 	    status=$$?; cat $(SWEEPS)/wake-mismatch.log; exit $$status
 
