@@ -3,7 +3,7 @@
 .include ../spice/swo_line_uniform.spice
 
 * Core load at the reference code and at code 31, from the shipped model.
-.param c_reference=306.5f c_full=366.3f
+.param c_reference=351.5f c_full=420.4f
 
 * BARE LADDERS
 xtaper t_p t_n swo_line
@@ -36,7 +36,7 @@ iu3_f u3f_n u3f_p dc 0 ac 1
 * Q is the resonance over its -3 dB width of |Z|, found on a 2.3 MHz grid with interpolation.
 .control
 set num_threads=1
-ac lin 6001 12g 26g
+ac lin 8001 12g 32g
 let best = 0
 foreach name t u1 u2 u3 u4 u5 tr u3r tf u3f
   let z = mag(v({$name}_p) - v({$name}_n))

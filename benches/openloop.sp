@@ -47,7 +47,7 @@ vstim_n stim_n 0 dc 0 ac 0.5 180
 * held by unity-gain sources, and gives Vdsat. Their gates take NB and VBN, which reach
 * the real gates at DC through the core_en switch and the gate resistor.
 etail_d rep_tail_d 0 TAIL 0 1
-xrep_tail rep_tail_d NB 0 0 sg13_lv_nmos w=52u l=0.3u ng=52
+xrep_tail rep_tail_d NB 0 0 sg13_lv_nmos w=72u l=0.3u ng=72
 epair_d rep_pair_d 0 LP 0 1
 epair_s rep_pair_s 0 TAIL 0 1
 xrep_pair rep_pair_d VBN rep_pair_s 0 sg13_lv_nmos w=32u l=0.13u ng=16

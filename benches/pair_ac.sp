@@ -7,11 +7,11 @@ vhold HOLD 0 0
 vns NS 0 0
 
 * BIAS FIXTURE
-* A kit mirror of 52 unit fingers gives the tail current, and VBN comes from a bench
+* A kit mirror of 72 unit fingers gives the tail current, and VBN comes from a bench
 * source at the divider's ratio through 1 kohm.
 xref IREF VREF 0 iref_source
 xmd IREF IREF 0 0 sg13_lv_nmos w=2u l=0.3u ng=2
-xmt TAIL IREF 0 0 sg13_lv_nmos w=52u l=0.3u ng=52
+xmt TAIL IREF 0 0 sg13_lv_nmos w=72u l=0.3u ng=72
 xctail TAIL 0 cap_cmim w=15u l=15u
 vvbn vbn_src 0 {0.775 * vdd}
 rvbn vbn_src VBN 1k

@@ -13,15 +13,15 @@ C {ipin.sym} -400 -500 0 0 {name=p6 lab=B3}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=B4}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=AVDD}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP0 model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP0 model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=side_a0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS0 l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MS0 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l3 sig_type=std_logic lab=side_a0}
 C {lab_pin.sym} 380 0 0 0 {name=l4 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=side_b0}
 C {lab_pin.sym} 420 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CN0 model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CN0 model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l7 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 800 30 0 1 {name=l8 sig_type=std_logic lab=side_b0}
 C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RA0 w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -50,16 +50,15 @@ C {lab_pin.sym} 3220 30 0 1 {name=l25 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 3180 0 0 0 {name=l26 sig_type=std_logic lab=bit0_b}
 C {lab_pin.sym} 3220 -30 0 1 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 3220 0 0 1 {name=l28 sig_type=std_logic lab=AVDD}
-T {about 12 fF sets the 3.6 fF unit
-step (extracted) and the tuning ratio,
+T {about 14 fF sets the 4.1 fF unit
+step (typical) and the tuning ratio,
 well above the MIM minimum of
 1.14 um and 1.3 um2. Bottom plate
 (c1) faces the switch.} 40 70 0 0 0.2 0.2 {}
-T {eight 1.5 um fingers for Q 23 at
-code 31 at slow, where the bank is the
-largest loss. Wider adds junction faster
-than loop gain. Eight fingers keep the
-extracted device count.} 440 70 0 0 0.2 0.2 {}
+T {eight 2 um fingers, because the
+bank is the largest loss at code 31 at
+ss and 85 C. Wider adds junction to the
+empty bank and costs range.} 440 70 0 0 0.2 0.2 {}
 T {matches CP0} 840 70 0 0 0.2 0.2 {}
 T {rhigh, 24 kohm to the complement.
 Shorter makes code 0 lossier than
@@ -77,15 +76,15 @@ T {one switch gate, minimum is
 enough. Bits scale it with
 their switch count.} 2840 70 0 0 0.2 0.2 {}
 T {twice MNG0} 3240 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP1[1:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CP1[1:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l29 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 0 430 0 1 {name=l30 sig_type=std_logic lab=side_a1[1:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS1[1:0] l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MS1[1:0] l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l31 sig_type=std_logic lab=side_a1[1:0]}
 C {lab_pin.sym} 380 400 0 0 {name=l32 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 420 430 0 1 {name=l33 sig_type=std_logic lab=side_b1[1:0]}
 C {lab_pin.sym} 420 400 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CN1[1:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=CN1[1:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l35 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 800 430 0 1 {name=l36 sig_type=std_logic lab=side_b1[1:0]}
 C {sg13g2_pr/rhigh.sym} 1200 400 0 0 {name=RA1[1:0] w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -123,15 +122,15 @@ T {twice MNB0, four resistors} 2040 470 0 0 0.2 0.2 {}
 T {twice MNB1} 2440 470 0 0 0.2 0.2 {}
 T {twice MNG0, two switches} 2840 470 0 0 0.2 0.2 {}
 T {twice MNG1} 3240 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CP2[3:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CP2[3:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l57 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 0 830 0 1 {name=l58 sig_type=std_logic lab=side_a2[3:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2[3:0] l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MS2[3:0] l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l59 sig_type=std_logic lab=side_a2[3:0]}
 C {lab_pin.sym} 380 800 0 0 {name=l60 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 420 830 0 1 {name=l61 sig_type=std_logic lab=side_b2[3:0]}
 C {lab_pin.sym} 420 800 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=CN2[3:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=CN2[3:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l63 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 800 830 0 1 {name=l64 sig_type=std_logic lab=side_b2[3:0]}
 C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=RA2[3:0] w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -171,15 +170,15 @@ T {twice MNB2} 2440 870 0 0 0.2 0.2 {}
 T {four times MNG0,
 four switches} 2840 870 0 0 0.2 0.2 {}
 T {twice MNG2} 3240 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CP3[7:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CP3[7:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l85 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 0 1230 0 1 {name=l86 sig_type=std_logic lab=side_a3[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MS3[7:0] l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MS3[7:0] l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l87 sig_type=std_logic lab=side_a3[7:0]}
 C {lab_pin.sym} 380 1200 0 0 {name=l88 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 420 1230 0 1 {name=l89 sig_type=std_logic lab=side_b3[7:0]}
 C {lab_pin.sym} 420 1200 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CN3[7:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CN3[7:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 1 {name=l91 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 800 1230 0 1 {name=l92 sig_type=std_logic lab=side_b3[7:0]}
 C {sg13g2_pr/rhigh.sym} 1200 1200 0 0 {name=RA3[7:0] w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -222,15 +221,15 @@ T {twice MNB3} 2440 1270 0 0 0.2 0.2 {}
 T {eight times MNG0,
 eight switches} 2840 1270 0 0 0.2 0.2 {}
 T {twice MNG3} 3240 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CP4[15:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CP4[15:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 1 {name=l113 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 0 1630 0 1 {name=l114 sig_type=std_logic lab=side_a4[15:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MS4[15:0] l=0.13u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MS4[15:0] l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=l115 sig_type=std_logic lab=side_a4[15:0]}
 C {lab_pin.sym} 380 1600 0 0 {name=l116 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 420 1630 0 1 {name=l117 sig_type=std_logic lab=side_b4[15:0]}
 C {lab_pin.sym} 420 1600 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CN4[15:0] model=cap_cmim w=2.82e-6 l=2.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CN4[15:0] model=cap_cmim w=3.07e-6 l=3.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 1 {name=l119 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 800 1630 0 1 {name=l120 sig_type=std_logic lab=side_b4[15:0]}
 C {sg13g2_pr/rhigh.sym} 1200 1600 0 0 {name=RA4[15:0] w=0.5e-6 l=8e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

@@ -24,23 +24,23 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {matches MN1} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP1 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=AVDD}
-T {sets the line common mode at AVDD - Vsg, gm near the NMOS gm} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP2 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets the line common mode at AVDD - Vsg, 56 um for start-up gain at ss and 85 C} 840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP2 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=AVDD}
 T {matches MP1} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CC1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CC1 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1600 30 0 1 {name=l18 sig_type=std_logic lab=GP}
-T {220 fF, four times the NMOS gate} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {390 fF, seven times the NMOS gate, for start-up gain at ss and 85 C} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CC2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l19 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 2000 30 0 1 {name=l20 sig_type=std_logic lab=GN}
 T {matches CC1} 2040 40 0 0 0.2 0.2 {}

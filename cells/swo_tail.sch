@@ -85,12 +85,13 @@ C {lab_pin.sym} 1580 300 0 0 {name=l50 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1620 330 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {two unit fingers, 25 uA each} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MT l=0.3u w=52u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MT l=0.3u w=72u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l53 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1980 300 0 0 {name=l54 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 2020 330 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {52 unit fingers, 1.3 mA at typical} 2040 340 0 0 0.2 0.2 {}
+T {72 unit fingers, ratio 36, 1.75 mA at
+typical for start-up gain at ss and 85 C} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CT model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 1 {name=l57 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2400 330 0 1 {name=l58 sig_type=std_logic lab=VSS}

@@ -13,7 +13,10 @@ B6), then the one-sided start sink that replaced it (rows C1 to C6). Drawing the
 changed the plan's load budget, f_q and bank, and that change was reviewed with the
 specification and the changed plan alone, by arithmetic on the ladder and short
 kit-model cases (rows D1 to D6). That review ran while the sign-off run of the changed
-core was under way.
+core was under way. The fourth locked corner, slow_hot, and a cheaper sign-off
+changed the core's sizes, the line and the bank and the way the frequency benches read,
+and that change was reviewed the same way, with four short kit-model cases (rows F1 to
+F8). Rows G17 to G21 answer the review of the drawn core that came before it.
 
 The tables give each failing case, its severity, what we did and what covers it. A
 figure named in the last column comes from the run it names. Rows that say "pending"
@@ -532,3 +535,112 @@ seqflow benches were built and run, and each is written as the case that showed 
      - Listed as open (laotaperosc:faults:bank_bits_reversed), as the sign-off asks,
        until model_agreement passes.
      - signoff/pending
+
+
+Review of the slow-hot and sign-off-cost change
+-----------------------------------------------
+
+The change as reviewed raised the tail ratio to 39 and the coupling capacitors to 16 um.
+We built the wider PMOS pair with a ratio of 34 instead (see F2), and the re-centring
+that followed added a 16 um bank switch and a ratio of 36.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Loop gain at code 31 stays under the plan's 2.3 at slow_hot (2.22 predicted), and
+       near 2.15 at the ss, bcs, 1.08 V, 85 C crossing.
+     - the plan's aim, not the row (at least 2)
+     - Not met. The re-centring for the crossings took gain back, and the core ends at
+       2.08 at slow_hot. The aim stays open in signoff/pending as loop_gain_aim with its
+       attempts. The lowest crossing is ff MOS with wcs passives at 1.08 V and 0 C (2.66).
+     - openloop at every corner and crossing
+   * - F2
+     - The core is voltage limited, so a 46% larger current adds device noise and no
+       swing, and costs 0.6 to 1.4 dB of phase noise.
+     - risks phase_noise
+     - Shown in scratch pnoise runs: ratio 39 with 16 um capacitors lost 1.2 dB at fast,
+       and a 56 um PMOS with ratio 34 lost 0.35 dB. We built the second. See the
+       phase_noise row for the final figure.
+     - pnoise at every corner
+   * - F3
+     - The (w h)^2/12 correction left hundreds of ppm on a stand-in LC oscillator at large
+       swing, so a check at tt alone may not carry.
+     - accuracy
+     - On the macro's own core the corrected reading moves by 17 ppm a ps squared at tt
+       (0.5 to 2 ps). The step was halved at tt, slow_hot and fast at codes 0 and 31 on
+       the final core (design notes, Reading the frequency).
+     - tune at 1.5 and 0.75 ps
+   * - F4
+     - The drift limit of 0.005% has little margin at slow if read at 24 to 32 ns.
+     - could fail a frequency reading
+     - The benches read over 32 to 35 ns against 27 to 30 ns. The largest drift on the
+       final core is 0.0034% (cold_high crossing) and 0.0021% at the corners.
+     - tune, trim and pnoise print drift_*_pct
+   * - F5
+     - The frequency benches release bias_hold 1 ns after core_en, before the common
+       mode has settled, which would explain the 5.4 ns drift.
+     - accuracy and cost
+     - Measured otherwise: releasing at 8.25 ns (4 ns after core_en) settles later, and
+       no hold at all settles like a 1 ns hold. The drift is the buffer gates' Rb Cc.
+     - design notes, Settling
+   * - F6
+     - The CPU budget rests on a per-point cost taken at 0.5 ps.
+     - risks the 100 CPU-minute budget
+     - Measured at each step (design notes, Integration step). The CI run's own CPU time
+       is quoted in the README.
+     - .ci/run prints user and system time
+   * - F7
+     - The model bench holds each code 4.5 ns, under the 5.4 ns settling time.
+     - accuracy of model_agreement
+     - Left to the model's own work, where the holds are set by a settled reading. The
+       row stays open.
+     - model at every corner; signoff/pending
+   * - F8
+     - The open-loop zero-phase frequency cannot show that the larger capacitors move
+       the oscillation by under 0.1%.
+     - accuracy
+     - Agreed. The range is judged by tune, not by openloop, and was re-centred on tune.
+     - tune at every corner and crossing
+
+
+Review items of the slow-hot work
+---------------------------------
+
+The numbers are those of the review of the drawn core and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Item
+     - Result
+     - Run
+   * - G17
+     - slow_hot start-up. The tail's triode state was not the cause: taking it out of
+       triode gave 1.80 to 1.82. A 56 um PMOS pair, 16 um coupling capacitors, a tail
+       ratio of 36 and a 16 um bank switch give 2.08 at slow_hot after re-centring.
+     - openloop, merged extraction (design notes, Start-up at slow_hot)
+   * - G18
+     - Settled reading. tune, trim and pnoise start from the operating point, read over
+       the last 3 ns of 35 and print the drift against 5 ns earlier. The design notes no
+       longer say that no row depends on the gate recovery.
+     - tune, trim and pnoise print drift_*_pct
+   * - G20
+     - Crossing margins. With f_q 26.79 GHz and a 3.07 um unit, code 0 clears 15.6 GHz by
+       0.45% and code 31 clears 14.4 GHz by 0.49% at the worst crossings, and both clear
+       by at least 0.94% at the locked corners.
+     - make crossings; tune at every corner
+   * - G21
+     - Cost. The drawn cells are simulated from the merged extraction, which gives the
+       per-finger frequency to 3e-5 ppm in 53 CPU s against 161 s. The frequency benches
+       and the wake take trapezoidal steps of 1.5 ps (the model bench 2 ps) with the
+       step's error taken out.
+     - .ci/run prints user and system time; design notes, Simulation cost
+

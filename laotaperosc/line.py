@@ -5,7 +5,7 @@ import numpy as np
 
 # LINE CONSTANTS
 Z0 = 25.0  # ohm, differential
-F_QUARTER = 24.93e9  # Hz, bare ladder is a quarter wave here
+F_QUARTER = 26.79e9  # Hz, bare ladder is a quarter wave here
 DEGREES = 90
 
 

@@ -69,10 +69,10 @@ proc draw_swo_pair {} {
     set yn 11.145
     set ym [expr {$yn + 3.265}]
     set yp [expr {$ym + 4.09}]
-    set edge 16.1
-    set xres 15.3
+    set edge 20.1
+    set xres 19.3
     set yres 10.5
-    set xstrap 14.2
+    set xstrap 18.2
     set xtg 12.5
     set xtn 9.2
     set ytg 4.6
@@ -89,7 +89,7 @@ proc draw_swo_pair {} {
     set row_args [list w 2 l 0.13 conn_gates 0 full_metal 0 gbc 0 topc 0 botc 1 \
         viagate 0 viadrn 0 viasrc 0 diffcov 50 {*}$ring]
     apply $place XMN12 sg13_lv_nmos 0 $yn {*}$row_args nf 34 gtc 1
-    apply $place XMP12 sg13_lv_pmos 0 $yp {*}$row_args nf 50 gtc 1
+    apply $place XMP12 sg13_lv_pmos 0 $yp {*}$row_args nf 58 gtc 1
 
     # LP takes the upper drain rail in the NMOS row and the lower one in the
     # PMOS row, so LP and LN see the same neighbours over the pair. Contacts
@@ -110,7 +110,7 @@ proc draw_swo_pair {} {
     # Sources reach TAIL on Metal2 and AVDD on Metal1.
     set rows [list \
         n $yn 34 ABBAABBAABBAABBA {2 13} psc m2 0.1 [expr {$yn + 1.305}] \
-        p $yp 50 ABBAABBAABBAABBAABBAABBA {7 16} nsc m1 0.13 [expr {$yp + 1.345}]]
+        p $yp 58 ABBAABBAABBAABBAABBAABBAABBA {8 19} nsc m1 0.13 [expr {$yp + 1.345}]]
 
     foreach {row y0 nf units taps tap bus_layer half bus} $rows {
         set x0 [expr {-$nf / 2.0 * $pitch}]
@@ -167,29 +167,29 @@ proc draw_swo_pair {} {
     # Drain and gate rails. Each pair of rails has equal lengths; the LP and LN
     # rails reach their own strap, GN and GP run on to their hold gates.
     set xs [expr {$xstrap + 0.35}]
-    foreach {y0 left right} [list $yn $rail_hi $rail_lo $yp $rail_lo $rail_hi] xa {7.75 11.83} {
+    foreach {y0 left right} [list $yn $rail_hi $rail_lo $yp $rail_lo $rail_hi] xa {7.75 13.87} {
         paint_rect m3 -$xs [expr {$y0 + [lindex $left 0]}] $xa [expr {$y0 + [lindex $left 1]}]
         paint_rect m3 -$xa [expr {$y0 + [lindex $right 0]}] $xs [expr {$y0 + [lindex $right 1]}]
     }
     lassign $gate_hi h1 h2
     lassign $gate_lo l1 l2
-    paint_rect m2 -14.2 [expr {$yn + $h1}] 8.1 [expr {$yn + $h2}]
-    paint_rect m2 -8.1 [expr {$yn + $l1}] 14.2 [expr {$yn + $l2}]
-    paint_rect m2 -$xs [expr {$yp + $l1}] 12.2 [expr {$yp + $l2}]
-    paint_rect m2 -12.2 [expr {$yp + $h1}] $xs [expr {$yp + $h2}]
+    paint_rect m2 -$xstrap [expr {$yn + $h1}] 8.1 [expr {$yn + $h2}]
+    paint_rect m2 -8.1 [expr {$yn + $l1}] $xstrap [expr {$yn + $l2}]
+    paint_rect m2 -$xs [expr {$yp + $l1}] 14.24 [expr {$yp + $l2}]
+    paint_rect m2 -14.24 [expr {$yp + $h1}] $xs [expr {$yp + $h2}]
 
     # TAIL AND AVDD BUSES
     # Metal3 is kept 0.6 um off the drain rails beside it to limit coupling.
     paint_rect m2 -$edge [expr {$yn + 1.305}] $edge [expr {$yn + 2.25}]
     paint_rect m3 -$edge [expr {$yn + 1.705}] $edge [expr {$yn + 2.25}]
     paint_via via2 -8.7 [expr {$yn + 1.805}] 8.7 [expr {$yn + 2.15}] 0
-    paint_rect m1 -13.42 [expr {$yp + 1.345}] 13.42 [expr {$yp + 2.3}]
-    paint_rect m1 -13.42 [expr {$yp + 1.2}] -13.18 [expr {$yp + 1.4}]
-    paint_rect m1 13.18 [expr {$yp + 1.2}] 13.42 [expr {$yp + 1.4}]
-    paint_rect m2 -13.42 [expr {$yp + 1.345}] 13.42 [expr {$yp + 2.3}]
-    paint_rect m3 -13.42 [expr {$yp + 1.7}] 13.42 [expr {$yp + 2.3}]
-    paint_via via1 -13.3 [expr {$yp + 1.445}] 13.3 [expr {$yp + 2.2}] 0
-    paint_via via2 -13.3 [expr {$yp + 1.8}] 13.3 [expr {$yp + 2.2}] 0
+    paint_rect m1 -15.46 [expr {$yp + 1.345}] 15.46 [expr {$yp + 2.3}]
+    paint_rect m1 -15.46 [expr {$yp + 1.2}] -15.22 [expr {$yp + 1.4}]
+    paint_rect m1 15.22 [expr {$yp + 1.2}] 15.46 [expr {$yp + 1.4}]
+    paint_rect m2 -15.46 [expr {$yp + 1.345}] 15.46 [expr {$yp + 2.3}]
+    paint_rect m3 -15.46 [expr {$yp + 1.7}] 15.46 [expr {$yp + 2.3}]
+    paint_via via1 -15.34 [expr {$yp + 1.445}] 15.34 [expr {$yp + 2.2}] 0
+    paint_via via2 -15.34 [expr {$yp + 1.8}] 15.34 [expr {$yp + 2.2}] 0
 
     # START SINK
     # Its drains hook straight into the LP gate rail above, so LP gains no rail.
@@ -215,8 +215,10 @@ proc draw_swo_pair {} {
     # STRAPS AND COUPLING CAPACITORS
     # LP and LN drop from their top plates to the rails on mirrored Metal4 straps.
     # The plates carry the exits, so a strap is all the wire a side needs.
-    apply $place XCC2 cap_cmim -6.9 14.1 w 12 l 12
-    apply $place XCC1 cap_cmim 6.9 14.1 w 12 l 12
+    # The 16 um capacitors reach down over the hold gates to keep the cell's
+    # height, which puts some of the hold wiring under GN and GP.
+    apply $place XCC2 cap_cmim -8.9 12.1 w 16 l 16
+    apply $place XCC1 cap_cmim 8.9 12.1 w 16 l 16
     foreach sign {-1 1} {
         set xc [expr {$sign * $xstrap}]
         set x1 [expr {$xc - 0.35}]
@@ -234,8 +236,8 @@ proc draw_swo_pair {} {
         # TopVia1 up to the plate, beside the Metal5 bottom plate
         paint_via via4 [expr {$xc - 0.2}] 14.3 [expr {$xc + 0.2}] 14.72 0
         paint_via via5 [expr {$xc - 0.31}] 14.2 [expr {$xc + 0.31}] 14.82 0
-        paint_rect m6 [expr {min($sign * 12.7, $sign * 14.93)}] 13.69 [expr {max($sign * 12.7, $sign * 14.93)}] 15.33
-        paint_rect m6 [expr {min($sign * 4.4, $sign * 9.4)}] 19.9 [expr {max($sign * 4.4, $sign * 9.4)}] 21.0
+        paint_rect m6 [expr {min($sign * 16.7, $sign * 18.93)}] 13.69 [expr {max($sign * 16.7, $sign * 18.93)}] 15.33
+        paint_rect m6 [expr {min($sign * 6.4, $sign * 11.4)}] 19.9 [expr {max($sign * 6.4, $sign * 11.4)}] 21.0
     }
 
     # GATE RESISTORS
@@ -247,15 +249,15 @@ proc draw_swo_pair {} {
         set xr [expr {$sign * $xres}]
         set yhead [expr {$yres + 9.74}]
         apply $stack $xr $yhead 2 5
-        paint_rect m5 [expr {min($sign * 13.5, $xr + $sign * 0.3)}] [expr {$yhead - 0.3}] \
-            [expr {max($sign * 13.5, $xr + $sign * 0.3)}] 20.7
+        paint_rect m5 [expr {min($sign * 17.5, $xr + $sign * 0.3)}] [expr {$yhead - 0.3}] \
+            [expr {max($sign * 17.5, $xr + $sign * 0.3)}] 20.7
         set yfoot [expr {$yres - 9.74}]
         apply $stack $xr $yfoot 2 3
         paint_rect m3 [expr {$xr - 0.2}] 0.05 [expr {$xr + 0.2}] [expr {$yfoot + 0.2}]
         set ygate [expr {$yn + ($sign < 0 ? $gate_hi_mid : $gate_lo_mid)}]
         # Via4 keeps 0.81 um from the MIM (MIM.i), so the plate grows a tab.
-        apply $stack [expr {$sign * 14.0}] $ygate 2 5
-        paint_rect m5 [expr {min($sign * 13.5, $sign * 14.2)}] [expr {$ygate - 0.2}] [expr {max($sign * 13.5, $sign * 14.2)}] [expr {$ygate + 0.2}]
+        apply $stack [expr {$sign * 18.0}] $ygate 2 5
+        paint_rect m5 [expr {min($sign * 17.5, $sign * 18.2)}] [expr {$ygate - 0.2}] [expr {max($sign * 17.5, $sign * 18.2)}] [expr {$ygate + 0.2}]
     }
 
     # HOLD GATES
@@ -345,8 +347,8 @@ proc draw_swo_pair {} {
     paint_rect m4 3.3 0 3.7 2.0
 
     # PORTS
-    apply $pin LP m6 -9.4 20.6 -4.4 21.0
-    apply $pin LN m6 4.4 20.6 9.4 21.0
+    apply $pin LP m6 -11.4 20.6 -6.4 21.0
+    apply $pin LN m6 6.4 20.6 11.4 21.0
     apply $pin TAIL m2 -$edge [expr {$yn + 1.305}] [expr {-$edge + 0.4}] [expr {$yn + 2.25}]
     apply $pin VBN m3 5.5 0.05 6.5 0.65
     apply $pin HOLD m4 3.3 0 3.7 0.4
@@ -442,14 +444,14 @@ proc draw_swo_tail {} {
     set h3 25.55
 
     # TAIL AND VSS BUSES
-    # Both carry the full 1.5 mA tail current, so each is metal2 and metal3
-    # in parallel, 3 um and 2 um wide.
+    # Both carry the full tail current, up to 2.1 mA, so each is metal2 and
+    # metal3 in parallel, 3 um and 2 um wide.
     foreach metal {metal2 metal3} {
-        paint_rect $metal 0.6 0.0 41.6 3.0
-        paint_rect $metal 0.3 3.6 41.6 5.6
+        paint_rect $metal 0.6 0.0 52.48 3.0
+        paint_rect $metal 0.3 3.6 52.48 5.6
     }
-    paint_rect via2 0.8 0.2 41.4 2.8
-    paint_rect via2 0.5 3.8 41.4 5.4
+    paint_rect via2 0.8 0.2 52.28 2.8
+    paint_rect via2 0.5 3.8 52.28 5.4
 
     # SUBSTRATE TAP
     paint_rect psubdiff 0.3 3.6 0.8 15.0
@@ -460,43 +462,34 @@ proc draw_swo_tail {} {
     }
 
     # CURRENT MIRROR
-    # One row of 29 two-finger units sharing their source strips: a dummy
-    # unit at each end, 13 tail units on each side, and the diode unit MD in
-    # the middle, so MD sits on the centroid of MT.
-    for {set k 0} {$k <= 28} {incr k} {
+    # One row of 37 two-finger units sharing their source strips: 18 tail
+    # units on each side and the diode unit MD in the middle, so MD sits on
+    # the centroid of MT. The end units are tail units rather than dummies,
+    # which takes the ratio to 36 without moving MD and its routing.
+    set last 36
+    set diode 18
+    for {set k 0} {$k <= $last} {incr k} {
         set x [expr {2.0 + 1.36 * $k}]
-        if {$k == 0 || $k == 28} {
-            apply $fet DUMMY$k sg13_lv_nmos $x $mirror 1 0.3 2
-        } elseif {$k == 14} {
+        if {$k == $diode} {
             apply $fet MD sg13_lv_nmos $x $mirror 1 0.3 2 {conn_gates 0}
         } else {
             apply $fet MT$k sg13_lv_nmos $x $mirror 1 0.3 2 {conn_gates 0}
         }
     }
 
-    # mirror sources and dummies to VSS
-    for {set j 0} {$j <= 29} {incr j} {
+    # mirror sources to VSS
+    for {set j 0} {$j <= $last + 1} {incr j} {
         set x [expr {1.32 + 1.36 * $j}]
         paint_rect metal1 [expr {$x - 0.13}] 3.85 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
         foreach y {4.0 4.6 5.2} {
             apply $cut via1 $x $y
         }
     }
-    foreach k {0 28} {
-        set x [expr {2.0 + 1.36 * $k}]
-        paint_rect metal1 [expr {$x - 0.13}] 3.85 [expr {$x + 0.13}] [expr {$mirror + 0.3}]
-        foreach y {4.0 4.6 5.2} {
-            apply $cut via1 $x $y
-        }
-    }
-    foreach x {1.32 40.76} {
-        paint_rect metal1 [expr {$x - 0.13}] [expr {$mirror + 0.8}] [expr {$x + 0.13}] [expr {$mirror + 1.3}]
-    }
 
     # mirror drains to TAIL, gates to NT, diode gates to NB
-    for {set k 1} {$k <= 27} {incr k} {
+    for {set k 0} {$k <= $last} {incr k} {
         set x [expr {2.0 + 1.36 * $k}]
-        if {$k == 14} {
+        if {$k == $diode} {
             apply $stack $x [expr {$mirror + 0.5}] {via1 via2}
             foreach gate [list [expr {$x - 0.34}] [expr {$x + 0.34}]] {
                 apply $up $gate [expr {$mirror + 1.14}] $t2
@@ -600,13 +593,13 @@ proc draw_swo_tail {} {
     paint_rect metal1 1.05 26.2 27.0 27.0
 
     # TRACKS BELOW THE NMOS ROW
-    apply $track $t1 2.87 39.21
-    apply $track $t2 3.36 22.15
+    apply $track $t1 1.51 51.45
+    apply $track $t2 3.36 26.97
     apply $track $t3 0.3 20.82
     apply $track $t4 8.91 11.35
     apply $track $t4 11.93 16.27
     apply $track $t4 18.99 20.31
-    apply $track $t4 20.89 22.66
+    apply $track $t4 22.36 26.63
 
     # TRACKS BETWEEN THE ROWS
     apply $track $g1 2.105 4.17
@@ -684,8 +677,8 @@ proc draw_swo_tail {} {
     apply $cut via2 20.6 $g1
     apply $cut via2 20.6 $h1
     # ND from the diode drain to the cascode source
-    apply $riser 21.04 6.45 9.95
-    apply $cut via2 21.04 $t4
+    apply $riser 26.48 6.45 9.95
+    apply $cut via2 26.48 $t4
     # AVDD from the tap to the sources
     apply $riser 1.2 18.75 26.75
     apply $cut via2 1.2 $p1
@@ -826,7 +819,7 @@ proc draw_swo_bank {} {
     # rows 1 to 31 hold one unit each. The bit table is symmetric about
     # row 16, so every bit has its centroid on the middle row.
     set row_bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
-    set cap_side 2.82
+    set cap_side 3.07
     set plate_half [expr {$cap_side / 2 + 0.6}]   ;# Metal5 bottom plate, 0.6 um around the MIM
     set shield_gap 1.0                  ;# plate edge to shield
     set shield_width 0.2
@@ -851,7 +844,7 @@ proc draw_swo_bank {} {
 
     # Switch fingers run along x, so the finger width sets how far the
     # resistors and the tracks outside them sit from the axis.
-    set finger_width 1.5
+    set finger_width 2.0
     set half_finger [expr {$finger_width / 2}]
     set head_x [expr {$half_finger + 1.15}]         ;# inner resistor heads, next to the switch
     set res_x [expr {$head_x + 4.24}]

@@ -2,22 +2,27 @@
 # Each writes its figures to build/sweeps/NAME.log; doc/design_notes.md records them.
 # A run that misses a row still lets the others run, and the target fails at the end.
 CROSSINGS := cold_high hot_low ff_wcs ss_bcs ss_bcs_hot_high ff_wcs_cold_low
+WAKE_CROSSINGS := cold_high hot_low ss_bcs_hot_high ff_wcs_cold_low
 SWEEPS := $(BUILD)/sweeps
 
 .PHONY: crossings wake-mismatch wake-reltol
 
+# The crossings run side by side, one ngspice run each.
 crossings: all
 	@mkdir -p $(SWEEPS)
-	@status=0; : > $(SWEEPS)/crossings.log; \
-	for corner in $(CROSSINGS); do \
-	    signoff sim sweeps/crossings.toml openloop tune sleep --corner $$corner \
-	        --out $(SWEEPS)/crossings.$$corner >> $(SWEEPS)/crossings.log 2>&1 || status=1; \
+	@for corner in $(CROSSINGS); do \
+	    ( signoff sim sweeps/crossings.toml openloop tune sleep --corner $$corner \
+	        --out $(SWEEPS)/crossings.$$corner > $(SWEEPS)/crossings.$$corner.log 2>&1 \
+	        || echo "crossing $$corner failed" >> $(SWEEPS)/crossings.$$corner.log ) & \
 	done; \
-	for corner in cold_high hot_low ss_bcs_hot_high ff_wcs_cold_low; do \
-	    signoff sim sweeps/crossings.toml wake --corner $$corner \
-	        --out $(SWEEPS)/crossings.wake.$$corner >> $(SWEEPS)/crossings.log 2>&1 || status=1; \
+	for corner in $(WAKE_CROSSINGS); do \
+	    ( signoff sim sweeps/crossings.toml wake --corner $$corner \
+	        --out $(SWEEPS)/crossings.wake.$$corner > $(SWEEPS)/crossings.wake.$$corner.log 2>&1 \
+	        || echo "crossing $$corner failed" >> $(SWEEPS)/crossings.wake.$$corner.log ) & \
 	done; \
-	cat $(SWEEPS)/crossings.log; exit $$status
+	wait; \
+	cat $(CROSSINGS:%=$(SWEEPS)/crossings.%.log) $(WAKE_CROSSINGS:%=$(SWEEPS)/crossings.wake.%.log) > $(SWEEPS)/crossings.log; \
+	cat $(SWEEPS)/crossings.log; ! grep -q "^crossing .* failed$$" $(SWEEPS)/crossings.log
 
 wake-mismatch: all
 	@mkdir -p $(SWEEPS)

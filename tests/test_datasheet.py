@@ -149,7 +149,7 @@ def test_drawn_cells(tmp_path):
     text = write(tmp_path, "datasheet_values.csv", "--cell", str(ROOT / "signoff" / "swo_tail.toml"),
                  str(CASES / "datasheet_cell_values.csv"),
                  "--cell-run", "cell run").read_text()
-    assert table_line(text, "tail_ma")[2:9] == ["1.1005 (slow)", "1.2819", "1.4585 (fast)", "1 to 1.6", "mA",
+    assert table_line(text, "tail_ma")[2:9] == ["1.1005 (slow)", "1.2819", "1.4585 (fast)", "1.3 to 2.1", "mA",
                                                 "extracted cell", "tail_dc (2)"]
     assert "2. cell run, signoff run" in text
 

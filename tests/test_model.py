@@ -6,23 +6,23 @@ import pytest
 
 from laotaperosc import line, model
 
-LSB = 3.5e-15
-PARAMS = model.ModelParams(260.0e-15, tuple(LSB * 2**bit for bit in range(5)))
+LSB = 4.0e-15
+PARAMS = model.ModelParams(297.0e-15, tuple(LSB * 2**bit for bit in range(5)))
 
 
 # PARAMETERS
 def test_capacitance_adds_set_bits():
-    assert PARAMS.capacitance(0) == pytest.approx(260.0e-15, rel=1e-12, abs=0.0)
-    assert PARAMS.capacitance(1) == pytest.approx(260.0e-15 + LSB, rel=1e-12, abs=0.0)
-    assert PARAMS.capacitance(0b10100) == pytest.approx(260.0e-15 + 20 * LSB, rel=1e-12, abs=0.0)
-    assert PARAMS.capacitance(31) == pytest.approx(260.0e-15 + 31 * LSB, rel=1e-12, abs=0.0)
+    assert PARAMS.capacitance(0) == pytest.approx(297.0e-15, rel=1e-12, abs=0.0)
+    assert PARAMS.capacitance(1) == pytest.approx(297.0e-15 + LSB, rel=1e-12, abs=0.0)
+    assert PARAMS.capacitance(0b10100) == pytest.approx(297.0e-15 + 20 * LSB, rel=1e-12, abs=0.0)
+    assert PARAMS.capacitance(31) == pytest.approx(297.0e-15 + 31 * LSB, rel=1e-12, abs=0.0)
 
 
 def test_json_round_trip(tmp_path):
     path = tmp_path / "model.json"
     PARAMS.save(path)
     assert model.ModelParams.load(path) == PARAMS
-    assert json.loads(path.read_text())["c_fixed"] == 260.0e-15
+    assert json.loads(path.read_text())["c_fixed"] == 297.0e-15
 
 
 @pytest.mark.parametrize("text", [
@@ -62,7 +62,7 @@ def test_one_section_against_quadratic():
 
 def test_lossless_ladder_against_ideal_line():
     # cot(theta) / Z0 = w C with theta = (pi / 2) f / F_QUARTER, solved here by bisection
-    load = 307e-15
+    load = 351e-15
     low, high = 1e9, line.F_QUARTER
     for _ in range(100):
         middle = 0.5 * (low + high)

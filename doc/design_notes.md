@@ -39,14 +39,15 @@ switches. Attempts 6 to 9 are in The drawn core, and the last gives 2.47, 2.12 a
 
 ## Class-C core bias
 
-The NMOS gates take the opposite line end through 220 fF cap_cmim and sit on VBN
-through 10 kohm rppd. VBN is an rppd divider at 0.775 AVDD (0.837 V at slow, 1.029 V
-at fast), gated by bias_en. A cascode in the reference branch, gated by VBN and sized
-at the pair NMOS's current density, holds the mirror diode's drain near the tail node.
-At slow the diode's drain sits at 0.15 V and the tail carries 1.084 mA from 45 uA
-(24.1 times, against 26 drawn). The kit's vdss puts the tail 64 mV short of
-saturation there, but the diode sits at the same Vds, so the ratio holds. The pair
-has 90 mV of Vds above its vdss at slow.
+The NMOS gates take the opposite line end through cap_cmim (220 fF at first, 390 fF
+since the slow_hot corner) and sit on VBN through 10 kohm rppd. VBN is an rppd divider
+at 0.775 AVDD (0.837 V at slow, 1.029 V at fast), gated by bias_en. A cascode in the
+reference branch, gated by VBN and sized at the pair NMOS's current density, holds the
+mirror diode's drain near the tail node. With the first tail of 52 fingers, the diode's
+drain sat at 0.15 V at slow and the tail carried 1.084 mA from 45 uA (24.1 times,
+against 26 drawn). The kit's vdss put the tail 64 mV short of saturation there, but the
+diode sits at the same Vds, so the ratio holds. The pair had 90 mV of Vds above its vdss
+at slow. The tail now has 68 fingers (see Start-up at slow_hot).
 
 The core is voltage-limited at slow. The swing at code 31 is 0.90 V differential at
 slow and 0.97 V at typical (wake, schematic), against (4/pi) I Rp near 1 V. This costs
@@ -104,8 +105,9 @@ gives 11.4 and 11.2 ns at slow, 9.0 and 8.6 ns at typical, and 7.4 and 7.3 ns at
 conduct under the growing swing they pull the gate mean about 50 to 80 mV below VBN,
 and after release it returns through Rb (Cc + Cg), near 3 ns, plus the VBN kick above.
 The three attempts on the VBN side are those in the last item of the previous section.
-The swing settles 12.5 to 13.1 ns after EN at every corner regardless (extracted), so
-no row depends on this, and it stays open in signoff/pending.
+The swing settles 12.5 to 13.1 ns after EN at every corner (extracted), and it stays
+open in signoff/pending. The frequency benches wait for this recovery (see Reading the
+frequency).
 
 ## Buffer gain
 
@@ -153,9 +155,43 @@ The tune bench then gives (sign-off run, extracted):
 | slow | 15.685 | 13.817 | 14.754 | 0.410% |
 | fast | 15.882 | 14.322 | 15.119 | 0.334% |
 
-Code 0 clears 15.6 GHz by 0.55% at slow and code 31 clears 14.4 GHz by 0.54% at fast.
-Both margins sit just above the 0.5% we aimed for on the extracted core. A wider range
-needs a larger bank, which adds loss at code 31 (see Loop gain against the bank).
+Code 0 cleared 15.6 GHz by 0.55% at slow and code 31 cleared 14.4 GHz by 0.54% at fast.
+Those figures were read 11 to 14 ns after the start with gear at 0.5 ps, so they were
+about 0.1% low and not settled, and the crossings had been run only on the schematic.
+
+### Re-centring for the crossings
+
+Read settled and corrected (see Reading the frequency), the drawn core left about 0.1%
+at the crossings that move each end most: code 0 at ff MOS with wcs passives, 1.08 V and
+0 C, and code 31 at ss MOS with bcs passives, 1.32 V and 85 C. The start-up changes then
+moved both ends down by about 2.3% and widened the empty bank. We re-centred in steps,
+each checked by tune at the four corners and the six crossings (`signoff sim` of tune
+and openloop, merged extraction). The margins are the worst over the corners and over
+the crossings, and a negative one is a miss:
+
+| step | f_q (GHz) | bank unit (um) | switch (um) | tail | code 0, corners | code 31, corners | code 0, crossings | code 31, crossings | loop gain, slow_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| before the start-up change | 24.93 | 2.82 | 12 | 52 | +0.74% | +0.42% | | | 1.81 |
+| after it | 24.93 | 2.82 | 12 | 68 | -1.40% | +2.42% | -2.00% | +1.98% | 2.20 |
+| 1 | 25.88 | 2.96 | 12 | 68 | +0.63% | +1.68% | +0.03% | +1.24% | 1.98 |
+| 2 | 25.88 | 2.96 | 14 | 68, diode 1.8 um | -0.14% | +1.79% | -0.76% | +1.34% | 2.18 |
+| 3 | 26.36 | 3.00 | 14 | 68, diode 1.8 um | +0.94% | +1.10% | +0.32% | +0.66% | 2.11 |
+| 4 | 26.40 | 3.00 | 14 | 68, diode 1.8 um | +1.04% | +1.01% | +0.42% | +0.56% | 2.10 |
+| 5 | 26.40 | 3.00 | 16 | 72 | +0.34% | +1.02% | -0.26% | +0.58% | 2.18 |
+| 6 | 26.68 | 3.09 | 16 | 72 | +0.69% | +1.44% | +0.10% | +1.00% | 2.07 |
+| 7 | 26.79 | 3.07 | 16 | 72 | +1.04% | +0.94% | +0.45% | +0.49% | 2.08 |
+
+Each step that widens the range costs start-up gain at slow_hot, because a larger bank
+lowers Rp at code 31 and a higher f_q lowers the line's own Rp. The bank switch is the
+largest loss at code 31 when hot, so steps 2 and 5 widened it, which costs code 0
+through its junction. Step 2 also narrowed the mirror's diode to 0.9 um fingers for a
+ratio near 38, which failed DRC in the shared diffusion row of the drawn tail, so step 5
+took the ratio to 36 from the row's two end units, which were dummies. A larger unit
+also grows the empty bank, so step 6 moved code 0 less than the line alone would have.
+
+Step 7 is the design: f_q 26.79 GHz, a 3.07 um unit and a 16 um switch. Its bits are
+4.09, 8.07, 16.15, 32.29 and 64.73 fF on 295.0 fF of fixed load (shipped model, typical),
+and the reference code stays 14.
 
 ## The drawn core
 
@@ -205,7 +241,9 @@ The loop gain flattens between 12 and 16 um, because a wider switch adds junctio
 every side node, so the empty bank grows, the unit must grow and f_q must rise, which
 lowers the line's own parallel resistance. We took 12 um, which carries 15 fF less
 fixed load than 16 um for 0.04 less loop gain. The row (at least 2) is met at every
-corner. The 2.3 aimed for at slow is missed by 8%.
+corner. The 2.3 aimed for at slow is missed by 8%. The slow_hot corner later made the
+switch's loss at 85 C the larger cost, and the switch is now 16 um (see Re-centring for
+the crossings).
 
 Simulation time follows the device count. The extracted pair, tail and bank held 625
 device instances, against 225 in their schematics, because every finger is a device,
@@ -213,6 +251,147 @@ and a transient of swo_lo took about four times as long (tt, one core). With the
 drivers sized per bit (see Frequency model) they hold 645. The tune and wake decks use
 KLU, which gave the same code-0 frequency to 1e-12 and ran 18% faster.
 The sign-off allows tune, wake, trim and model 90 minutes a run.
+
+## Start-up at slow_hot
+
+At slow_hot (ss, 1.08 V, 85 C, wcs passives) the startup row read 1.81 against 2, with
+the tail 71 mV below its Vdsat. The tail's triode state was not the cause. We tried each
+change on the merged extraction (openloop at slow_hot, scratch netlists with the device
+counts edited):
+
+| change | tail (mA) | tail Vds margin (V) | pair Vds margin (V) | loop gain |
+|---|---|---|---|---|
+| none | 1.079 | -0.071 | +0.074 | 1.81 |
+| tail and diode doubled, same ratio (lower Vdsat) | 1.107 | -0.025 | +0.073 | 1.82 |
+| tail and diode tripled | 1.120 | -0.006 | +0.072 | 1.80 |
+| VBN divider at 0.80 AVDD | 1.088 | -0.044 | +0.047 | 1.79 |
+| VBN divider at 0.83 AVDD | 1.094 | -0.020 | +0.024 | 1.77 |
+| pair NMOS 40 um | 1.109 | -0.056 | +0.063 | 1.82 |
+| pair PMOS 60 um | 1.082 | -0.070 | +0.096 | 1.90 |
+| coupling capacitors 16 x 16 um | 1.079 | -0.071 | +0.074 | 1.94 |
+| tail ratio 34 | 1.345 | -0.092 | +0.060 | 1.99 |
+| tail ratio 39 | 1.497 | -0.103 | +0.052 | 2.07 |
+| capacitors 16 um and tail ratio 39 | 1.497 | -0.103 | +0.052 | 2.22 |
+| PMOS 56 um, capacitors 16 um and tail ratio 34 | 1.349 | -0.091 | +0.076 | 2.21 |
+
+Code 0 loses the same 13% from slow to slow_hot as code 31, so the loss is the pair's gm
+at 85 C, not the bank. Taking the tail out of triode buys nothing, because the cascode
+holds the mirror's diode at the tail's Vds and the ratio holds, and a higher VBN takes
+the pair's own margin. At 1.08 V the PMOS Vsg, the NMOS pair's Vdsat and the tail's
+Vdsat do not all fit with margin, so the tail stays in triode at slow and slow_hot.
+
+More current alone costs phase noise, because the core is voltage limited. At the
+reference code (pnoise, scratch netlists) the estimate moved from -100.17, -99.46 and
+-99.09 dBc/Hz (tt, slow_hot, fast) to -99.00, -98.51 and -97.92 with capacitors of 16 um
+and a ratio of 39, and to -99.82, -99.34 and -98.74 with the wider PMOS and a ratio of
+34. We took the second.
+
+The PMOS pair is now 56 um (28 fingers), the coupling capacitors 16 x 16 um (390 fF) and
+the tail 68 fingers, a mirror ratio of 34. The pair stays common-centroid and the tail
+stays interdigitated with its diode. The pair grew from 676 to 844 um2 and the tail from
+1784 to 2049 um2, and swo_tail's row moved to 1.3 to 2.1 mA with the current.
+
+Openloop with the drawn cells, before the line is re-centred:
+
+| corner | tail (mA) | tail Vds margin (V) | pair Vds margin (V) | loop gain |
+|---|---|---|---|---|
+| tt | 1.649 | 0.035 | 0.117 | 3.03 |
+| slow | 1.350 | -0.082 | 0.091 | 2.57 |
+| slow_hot | 1.349 | -0.091 | 0.076 | 2.20 |
+| fast | 1.896 | 0.153 | 0.141 | 3.15 |
+
+The fixed load at typical grew from 257 to 275 fF. Re-centring the range for the
+crossings then cost start-up gain again, and the bank switch grew to 16 um and the tail
+to 72 fingers (ratio 36) to win it back (see Re-centring for the crossings). The core
+ends at a loop gain of 2.08 at slow_hot, short of the 2.2 we expected here and of the
+2.3 the plan aims for, and above the startup row's 2.
+
+## Simulation cost
+
+Magic's extraction gives every finger its own device, so the extracted pair, tail and
+bank held 506 MOS instances against 93 drawn devices, and a transient of swo_lo cost
+about four times the schematic's. PSP evaluation takes nearly all of it. The build now
+merges the parallel fingers of each device (scripts/merge_fingers.py, `make merged`):
+fingers with the same model, W, L, gate, bulk and pair of source and drain nets become
+one instance with the finger's W and m = N, and each net keeps its total junction area
+and perimeter, divided by N. Every parasitic capacitor stays. signoff's `extracted` key
+points at the merged netlists in signoff/laotaperosc.toml and in the three cell
+configurations, and its LVS of them passes. Magic's own `ext2spice merge` was tried
+first. It keeps the first finger's junction instead of the sum, so it was not used.
+
+A sum of W with ng = N is not the same device. The kit divides the fringe capacitance by
+ng, and the frequency moves by several percent.
+
+The merged netlist gives the per-finger frequency. We ran the tune deck of the sign-off
+(`signoff sim signoff/laotaperosc.toml tune --corner tt`, then its run.sp cut to code 0)
+by hand with ngspice on both netlists, gear at 0.5 ps for 14 ns:
+
+| netlist | MOS instances | f at code 0 (GHz) | CPU time |
+|---|---|---|---|
+| per finger (build/extracted) | 506 | 15.764982815 | 161 s |
+| merged (build/merged) | 93 | 15.764982815 | 53 s |
+
+The two agree to 3e-5 ppm. Merging keeps the schematic device's mismatch as well,
+because copies made with m share one draw.
+
+## Reading the frequency
+
+### Integration step
+
+Trapezoidal integration advances an oscillator's phase by 2 atan(w h / 2) a step
+instead of w h, so a trace runs slow by close to (w h)^2 / 12, 0.07% at 1 ps and 15 GHz.
+Gear is four times worse at the same step. The frequency benches therefore take
+trapezoidal steps and correct each reading: the true frequency of a reading f_m is
+tan(pi f_m h) / (pi h) (laotaperosc/measure.py, trapezoidal_frequency). A source's
+breakpoints cut some steps short, so the correction takes the step whose cube, averaged
+over time, equals that of the window's steps.
+
+We checked the correction at tt on swo_lo at code 14, read over 29 to 32 ns after the
+start (scratch copies of the tune deck, `signoff sim`, merged extraction):
+
+| method, step | raw (GHz) | corrected (GHz) | CPU time for 32 ns |
+|---|---|---|---|
+| gear, 0.5 ps | 14.937201 | | 133 s |
+| trapezoidal, 0.5 ps | 14.945075 | 14.947821 | 135 s |
+| trapezoidal, 1 ps | 14.937037 | 14.948011 | 70 s |
+| trapezoidal, 1.5 ps | 14.923660 | 14.948312 | 49 s |
+| trapezoidal, 2 ps | 14.905026 | 14.948754 | 39 s |
+
+What the correction leaves grows as the step squared, by about 17 ppm at 1 ps, so the
+zero-step limit is near 14.94776 GHz. Corrected, 1.5 ps reads 37 ppm high and 2 ps
+66 ppm high, against the 0.02% we allow. Gear at 0.5 ps reads 705 ppm low. The tune,
+trim and pnoise transients and the wake step at 1.5 ps and the model bench at 2 ps.
+
+The wake keeps its start at the coarser step (`signoff sim`, wake, merged extraction):
+
+| corner | method, step | swing (mV) | settle (ns) | seed (mV) | CPU time |
+|---|---|---|---|---|---|
+| tt | gear, 0.5 ps | 539.25 | 12.512 | 26.39 | 332 s |
+| tt | trapezoidal, 1.5 ps | 539.17 | 12.511 | 26.30 | 127 s |
+| slow | gear, 0.5 ps | 505.68 | 12.772 | 1.949 | |
+| slow | trapezoidal, 1.5 ps | 505.62 | 12.776 | 1.951 | 132 s |
+
+### Settling
+
+The first frequency benches read 11 to 14 ns after the start, while the oscillation was
+still settling. We ran code 14 at slow for 40 ns from four starts and read the frequency
+in 3 ns windows (trapezoidal, 1 ps, uncorrected):
+
+| start | 20 ns | 24 ns | 28 ns | 32 ns |
+|---|---|---|---|---|
+| the wake's sequence (bias at 0.25 ns, core_en at 4.25 ns, hold released at 8.25 ns) | -418 ppm | -199 ppm | -87 ppm | -29 ppm |
+| bias from the operating point, core_en at 0.25 ns, hold released at 1.25 ns | -134 ppm | -62 ppm | -26 ppm | -9 ppm |
+| the same with no hold | -125 ppm | -62 ppm | -28 ppm | -10 ppm |
+| the same with hold released at 0.35 ns | -125 ppm | -60 ppm | -26 ppm | -9 ppm |
+
+Each figure is against the 36 to 39 ns window. Once the swing has grown, the frequency
+still rises with a time constant near 5.4 ns, the buffer gates' 8.8 kohm bias resistors
+against their 600 fF coupling capacitors. Releasing the hold later only starts that
+recovery later. The tune, trim and pnoise benches therefore bring the bias up in the
+operating point, raise core_en at 0.25 ns and drop bias_hold 1 ns later. They read the
+frequency over the last 3 ns of 35 and print its drift against the same reading 5 ns
+earlier (drift_*_pct), which must stay under 0.005%. The wake still replays the whole
+sequence from EN and judges the start.
 
 ## Frequency model
 
