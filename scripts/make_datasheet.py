@@ -334,7 +334,8 @@ def document(macro, cells, runs, reference):
         "",
         "The views are these:",
         "",
-        "- extracted core: the pair, tail and bank from their extracted layouts (capacitance only). The buffer, "
+        "- extracted core: the pair, tail and bank from their extracted layouts (capacitance only, parallel "
+        "fingers merged). The buffer, "
         "and in the wake and sleep benches the sequencer's standard cells, are schematics.",
         "- schematic ladder: the ideal RLGC ladder of the line, which no corner moves.",
         "- model estimate: Leeson's formula fed by .noise on the extracted open-loop core and the line's Q, "
@@ -358,8 +359,9 @@ def document(macro, cells, runs, reference):
         "EN is sampled on CLK. The first edge with EN high raises the bias, the next one starts the core, and "
         "READY rises four edges after the first, once the swing has settled. EN low clears the enables and "
         "READY at the next edge, and RSTN clears them at once. CODE may change while the LO runs. After a code "
-        "change the frequency settles within 2 ns at tt and 3.5 ns at slow (model bench, extracted core), so "
-        "a frequency count starts at least 4 ns after it.",
+        "change the frequency settled within 2 ns at tt and 3.5 ns at slow (model bench, extracted core with "
+        "the 12 um bank switch used before the slow_hot corner), so a frequency count starts at least 4 ns "
+        "after it.",
         "",
         "Trim takes one frequency reading at the reference code and picks the code from the shipped typical "
         "model (laotaperosc/trim.py). It refuses a reading that is not a number, one that needs a load scale "

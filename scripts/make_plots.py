@@ -13,8 +13,8 @@ from laotaperosc import measure  # noqa: E402
 
 RUN = pathlib.Path("build/signoff/laotaperosc")
 OUTPUT = pathlib.Path("doc/img")
-CORNERS = ("tt", "slow", "fast")
-COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
+CORNERS = ("tt", "slow", "slow_hot", "fast")
+COLORS = {"tt": "tab:blue", "slow": "tab:orange", "slow_hot": "tab:red", "fast": "tab:green"}
 MODEL_COLUMNS = ["code", "f_transistors_hz", "f_model_hz", "f_shipped_model_hz"]
 CODES = 32
 WAKE_VECTORS = 12
