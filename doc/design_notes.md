@@ -362,6 +362,31 @@ zero-step limit is near 14.94776 GHz. Corrected, 1.5 ps reads 37 ppm high and 2 
 66 ppm high, against the 0.02% we allow. Gear at 0.5 ps reads 705 ppm low. The tune,
 trim and pnoise transients and the wake step at 1.5 ps and the model bench at 2 ps.
 
+On the final core we halved the step at three corners (tune at 1.5 ps and at 0.75 ps,
+a scratch copy of the deck, `signoff sim`). The corrected readings differ by 4 to 75 ppm,
+and since the rest grows as the step squared, the zero-step limit lies a third of that
+difference beyond the 0.75 ps reading:
+
+| corner | code | 1.5 ps, corrected (GHz) | 0.75 ps, corrected (GHz) | 1.5 ps against the limit |
+|---|---|---|---|---|
+| tt | 0 | 15.824338 | 15.823382 | +81 ppm |
+| tt | 31 | 13.992552 | 13.992347 | +20 ppm |
+| slow_hot | 0 | 15.778259 | 15.777787 | +40 ppm |
+| slow_hot | 31 | 13.777354 | 13.777301 | +5 ppm |
+| fast | 0 | 15.939090 | 15.937899 | +100 ppm |
+| fast | 31 | 14.264979 | 14.264647 | +31 ppm |
+
+Every figure of tune, trim and pnoise's transient is within 0.01% of its zero-step
+limit, against the 0.02% allowed. Uncorrected, the same readings would be 0.14 to 0.18%
+low.
+
+The model bench steps at 2 ps. Against the same bench at 1 ps (tt, a scratch copy of
+model_steps.sp, `signoff sim`), its corrected readings are 21 to 109 ppm higher, 51 ppm
+on average, highest at code 0 and lowest at code 31. Taken to the zero-step limit that
+is at most 0.015% at any code, and the spread across the codes, which is all that
+reaches model_agreement after the one-point fit, is about 0.012%. The worst error read
+0.225% at 2 ps and 0.229% at 1 ps.
+
 The wake keeps its start at the coarser step (`signoff sim`, wake, merged extraction):
 
 | corner | method, step | swing (mV) | settle (ns) | seed (mV) | CPU time |
@@ -572,46 +597,48 @@ the line 12 to 15%, the buffer 5 to 6%, the bank 3 to 6% and the tail under 1%.
 
 ## Runs outside CI
 
-The crossing, mismatch and reltol runs below were made on the schematic core with the
-line at 21.6 GHz, before the core was drawn. They have not been repeated on the
-extracted core, where each target now runs (about four times as long).
+The runs below are on the merged extraction of the drawn pair, tail and bank, with the
+line at 26.79 GHz and a 3.07 um bank unit. The first crossing, mismatch and reltol runs
+were made on the schematic core before it was drawn, and these replace them.
 
 ### Crossings
 
-`make crossings` runs openloop, tune and sleep at four crossings, and the wake at the
-first two (sweeps/crossings.toml, schematic):
+`make crossings` runs openloop, tune and sleep at six crossings and the wake at four,
+side by side (sweeps/crossings.toml with the corners in signoff/macro/range_crossings.toml,
+`signoff sim`, 5 minutes on 8 cores and 30 CPU-minutes):
 
 | crossing | loop gain | code 0 (GHz) | code 31 (GHz) | sleep (uA) | wake |
 |---|---|---|---|---|---|
-| cold_high (ss, 1.32 V, 0 C, wcs) | 2.82 | 15.829 | 13.919 | 0.001 | swing 556 mV, settle 13.91 ns, seed 278 mV |
-| hot_low (ff, 1.08 V, 85 C, bcs) | 2.55 | 15.821 | 14.262 | 0.626 | swing 509 mV, settle 12.69 ns, seed 21 mV |
-| ff_wcs (ff MOS, wcs passives, 1.2 V, 27 C) | 2.56 | 15.702 | 13.832 | 0.075 | not run |
-| ss_bcs (ss MOS, bcs passives, 1.2 V, 27 C) | 2.92 | 15.951 | 14.350 | 0.002 | not run |
+| cold_high (ss, 1.32 V, 0 C, wcs) | 2.90 | 15.752 | 13.743 | 0.004 | swing 563 mV, settle 12.96 ns, seed 30.4 mV |
+| hot_low (ff, 1.08 V, 85 C, bcs) | 2.70 | 15.926 | 14.273 | 0.748 | swing 522 mV, settle 12.55 ns, seed 9.1 mV |
+| ff_wcs (ff MOS, wcs passives, 1.2 V, 27 C) | 2.71 | 15.689 | 13.689 | 0.112 | not run |
+| ss_bcs (ss MOS, bcs passives, 1.2 V, 27 C) | 3.02 | 15.986 | 14.324 | 0.003 | not run |
+| ss_bcs_hot_high (ss MOS, bcs, 1.32 V, 85 C) | 2.92 | 16.000 | 14.329 | 0.028 | swing 603 mV, settle 12.43 ns, seed 16.7 mV |
+| ff_wcs_cold_low (ff MOS, wcs, 1.08 V, 0 C) | 2.66 | 15.670 | 13.685 | 0.035 | swing 510 mV, settle 12.42 ns, seed 17.0 mV |
 
-Every row holds at every crossing, so none was added to CI. Two range margins are under
-the 0.8% we aimed for: code 0 at ff_wcs clears 15.6 GHz by 0.65% and code 31 at ss_bcs
-clears 14.4 GHz by 0.35%. The drawn core's wiring will lower both frequencies, which
-takes from the first margin and adds to the second. The tail's Vds sits at its vdss
-knee at hot_low (-0.3 mV) and ss_bcs (-13 mV), as the review predicted (C2), and the
-tail current there follows IREF (1.408 mA and 1.369 mA).
-
-The first run of this target stopped after cold_high, because the sleep bench's 1.2 nA
-there looked to the sign-off like a figure without its unit prefix, and the loop's
-exit was hidden behind a pipe. The sleep bench now declares its figure as printed, and
-the target runs every crossing before it fails.
+Every row holds at every crossing. Code 0 clears 15.6 GHz by 0.45% at ff_wcs_cold_low
+and code 31 clears 14.4 GHz by 0.49% at ss_bcs_hot_high, the two worst. The line and
+bank were re-centred for these two (see Re-centring for the crossings), so they stay
+corners of the project's own configuration signoff/laotaperosc_crossings.toml, which
+runs tune and openloop there on every landing with the specification's range and
+start-up limits (3.7 CPU-minutes). The drift of every reading is at most 0.0034%
+(cold_high, code 31).
 
 ### Reltol
 
-`make wake-reltol` runs the slow wake with reltol 1e-4 and 1e-3. Settle is 12.491 ns in
-both, and the seed moves from 14.925 to 14.946 mV, because the 0.5 ps step bound, not
-reltol, sets the step.
+`make wake-reltol` runs the slow wake with reltol 1e-4 and 1e-3 (3 minutes on 8 cores).
+Settle is 13.127 and 13.123 ns, the swing 521.02 and 521.05 mV and the seed 1.418 and
+1.422 mV, because the 1.5 ps step bound, not reltol, sets the step.
 
 ### Mismatch
 
-`make wake-mismatch` runs the wake at slow on 8 fixed seeds (sweeps/mismatch.toml,
-schematic). The worst swing is 491.5 mV (sample 3, limit 300 mV) and the latest settle
-12.51 ns (sample 7, limit 20 ns). The buffer gain spans 0.556 to 0.582, the seed 12.4
-to 17.3 mV and the mixer swing has a sigma of 15.1 mV.
+`make wake-mismatch` runs the wake at slow_hot on 8 fixed seeds (sweeps/mismatch.toml,
+5 minutes on 8 cores and 21 CPU-minutes). The worst swing is 469.8 mV (sample 6, limit
+300 mV) and the latest settle 13.33 ns (sample 2, limit 20 ns). READY comes 6.64 ns
+after settle at the least. The buffer gain spans 0.544 to 0.560 and the mixer swing has
+a sigma of 8.9 mV. The seed 1 ns after core_en spans 1.02 to 1.28 mV, just above the
+1 mV the plan asks for, against 1.9 to 2.0 mV before the start-up changes. The larger
+coupling capacitors take more of the sink's kick, and the swing still settles on time.
 
 ### Sleep current by block
 
