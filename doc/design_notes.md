@@ -642,7 +642,8 @@ coupling capacitors take more of the sink's kick, and the swing still settles on
 
 ### Sleep current by block
 
-A copy of the sign-off run's sleep deck with a 0 V source in each block's AVDD gives:
+A copy of the sleep deck with a 0 V source in each block's AVDD gave, on the schematic
+core before it was drawn (not repeated since):
 
 | block | fast (uA) | hot_low (uA) |
 |---|---|---|
