@@ -32,7 +32,7 @@ test: deps all
 wake: all
 	signoff sim signoff/laotaperosc.toml wake --corner tt
 
-SIGNOFF_CONFIGS := signoff/laotaperosc.toml signoff/swo_pair.toml signoff/swo_tail.toml signoff/swo_bank.toml
+SIGNOFF_CONFIGS := signoff/laotaperosc.toml signoff/laotaperosc_crossings.toml signoff/swo_pair.toml signoff/swo_tail.toml signoff/swo_bank.toml
 
 signoff: all
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done

@@ -593,8 +593,8 @@ that followed added a 16 um bank switch and a ratio of 36.
    * - F6
      - The CPU budget rests on a per-point cost taken at 0.5 ps.
      - risks the 100 CPU-minute budget
-     - Measured at each step (design notes, Integration step). The CI run's own CPU time
-       is quoted in the README.
+     - Measured at each step (design notes, Integration step). The clean-clone CI run
+       took 82.7 CPU-minutes and 1178 s on 8 cores, quoted in the README.
      - .ci/run prints user and system time
    * - F7
      - The model bench holds each code 4.5 ns, under the 5.4 ns settling time.
@@ -642,5 +642,11 @@ The numbers are those of the review of the drawn core and the model.
        per-finger frequency to 3e-5 ppm in 53 CPU s against 161 s. The frequency benches
        and the wake take trapezoidal steps of 1.5 ps (the model bench 2 ps) with the
        step's error taken out.
+       The clean-clone .ci/run of commit 828b49e took 1178 s on 8 cores and 82.7
+       CPU-minutes.
      - .ci/run prints user and system time; design notes, Simulation cost
+   * - Figures
+     - The README's tables, doc/datasheet.md and its plots were taken again from the
+       clean-clone .ci/run of commit 828b49e, each naming its run and view.
+     - make datasheet, make plots
 

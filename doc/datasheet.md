@@ -24,7 +24,7 @@ Every row of the specification is listed with its least (min), typical (typ, the
 
 The views are these:
 
-- extracted core: the pair, tail and bank from their extracted layouts (capacitance only). The buffer, and in the wake and sleep benches the sequencer's standard cells, are schematics.
+- extracted core: the pair, tail and bank from their extracted layouts (capacitance only, parallel fingers merged). The buffer, and in the wake and sleep benches the sequencer's standard cells, are schematics.
 - schematic ladder: the ideal RLGC ladder of the line, which no corner moves.
 - model estimate: Leeson's formula fed by .noise on the extracted open-loop core and the line's Q, because ngspice has no periodic noise analysis.
 - model against extracted core: the frequency model after a one-point fit, against a stepped transient of all 32 codes on the extracted core.
@@ -33,25 +33,25 @@ The views are these:
 
 | row | what | min | typ | max | limit | unit | view | bench (run) |
 |---|---|---|---|---|---|---|---|---|
-| range_high | frequency at code 0 (bank empty) | 15.687 (slow) | 15.765 | 15.882 (fast) | at least 15.6 | GHz | extracted core, schematic buffer | tune (1) |
-| range_low | frequency at code 31 (bank full) | 13.818 (slow) | 14.056 | 14.322 (fast) | at most 14.4 | GHz | extracted core, schematic buffer | tune (1) |
-| trimmed | frequency error at the trimmed code | 0.0254 (slow) | 0.1422 | 0.1422 (tt) | at most 0.5 | % | extracted core, schematic buffer | trim (1) |
-| trimmed_mismatch | frequency error at the trimmed code, with mismatch (8 samples at tt) | 0.1124 (tt sample 7) |  | 0.1628 (tt sample 5) | at most 0.5 | % | extracted core, schematic buffer | trim (1) |
-| untrimmed | frequency error at the reference code | 0.5155 (tt) | 0.5155 | 1.6426 (slow) | reported (stretch) | % | extracted core, schematic buffer | trim (1) |
-| swing | LO swing, zero to peak of LOP - LON | 505.68 (slow) | 539.24 | 543.53 (fast) | at least 300 | mV | extracted core, schematic buffer and sequencer | wake (1) |
-| settle | EN to swing within 10% of its final value | 12.512 (tt) | 12.512 | 13.109 (fast) | at most 20 | ns | extracted core, schematic buffer and sequencer | wake (1) |
-| ready | EN to READY | 19.975 (slow) | 19.982 | 19.987 (fast) | at most 24 | ns | extracted core, schematic buffer and sequencer | wake (1) |
-| ready_after_settle | READY time minus settle time | 6.877 (fast) | 7.47 | 7.47 (tt) | at least 0 | ns | extracted core, schematic buffer and sequencer | wake (1) |
-| lo_typical | LO frequency after wake, reference code |  | 14.937 |  | 14.4 to 15.6 | GHz | extracted core, schematic buffer and sequencer | wake (1) |
-| lo_corners | LO frequency after wake, reference code | 14.78 (slow) | 14.937 | 15.127 (fast) | 14.4 to 15.6 | GHz | extracted core, schematic buffer and sequencer | wake (1) |
-| active_power | AVDD and DVDD power while running |  | 5.039 |  | at most 14 | mW | extracted core, schematic buffer and sequencer | wake (1) |
-| powerdown | AVDD current with EN low | 0.88309 (fast) |  | 0.88309 (fast) | at most 2 | uA | extracted core, schematic buffer and sequencer | sleep (1) |
-| startup | open-loop gain at code 31 | 2.1239 (slow) | 2.4689 | 2.5632 (fast) | at least 2 |  | extracted core, schematic buffer | openloop (1) |
+| range_high | frequency at code 0 (bank empty) | 15.762 (slow) | 15.824 | 15.939 (fast) | at least 15.6 | GHz | extracted core, schematic buffer | tune (1) |
+| range_low | frequency at code 31 (bank full) | 13.763 (slow) | 13.993 | 14.265 (fast) | at most 14.4 | GHz | extracted core, schematic buffer | tune (1) |
+| trimmed | frequency error at the trimmed code | 0.0326 (fast) | 0.1694 | 0.2994 (slow_hot) | at most 0.5 | % | extracted core, schematic buffer | trim (1) |
+| trimmed_mismatch | frequency error at the trimmed code, with mismatch (8 samples at tt) | 0.0988 (tt sample 2) |  | 0.203 (tt sample 1) | at most 0.5 | % | extracted core, schematic buffer | trim (1) |
+| untrimmed | frequency error at the reference code | 0.5699 (tt) | 0.5699 | 1.5909 (slow) | reported (stretch) | % | extracted core, schematic buffer | trim (1) |
+| swing | LO swing, zero to peak of LOP - LON | 480.07 (slow_hot) | 562.31 | 573.12 (fast) | at least 300 | mV | extracted core, schematic buffer and sequencer | wake (1) |
+| settle | EN to swing within 10% of its final value | 12.397 (tt) | 12.397 | 13.242 (slow_hot) | at most 20 | ns | extracted core, schematic buffer and sequencer | wake (1) |
+| ready | EN to READY | 19.974 (slow_hot) | 19.982 | 19.987 (fast) | at most 24 | ns | extracted core, schematic buffer and sequencer | wake (1) |
+| ready_after_settle | READY time minus settle time | 6.732 (slow_hot) | 7.585 | 7.585 (tt) | at least 0 | ns | extracted core, schematic buffer and sequencer | wake (1) |
+| lo_typical | LO frequency after wake, reference code |  | 14.914 |  | 14.4 to 15.6 | GHz | extracted core, schematic buffer and sequencer | wake (1) |
+| lo_corners | LO frequency after wake, reference code | 14.754 (slow) | 14.914 | 15.115 (fast) | 14.4 to 15.6 | GHz | extracted core, schematic buffer and sequencer | wake (1) |
+| active_power | AVDD and DVDD power while running |  | 5.515 |  | at most 14 | mW | extracted core, schematic buffer and sequencer | wake (1) |
+| powerdown | AVDD current with EN low | 0.91547 (fast) |  | 0.91547 (fast) | at most 2 | uA | extracted core, schematic buffer and sequencer | sleep (1) |
+| startup | open-loop gain at code 31 | 2.0814 (slow_hot) | 2.864 | 2.9945 (fast) | at least 2 |  | extracted core, schematic buffer | openloop (1) |
 | ladder_q | Q of the tapered over the best uniform ladder |  | 1.4619 |  | at least 1.3 |  | schematic ladder | ladder (1) |
-| phase_noise | phase noise at 1 MHz offset | -100.61 (slow) | -100.17 | -98.99 (fast) | at most -95 | dBc/Hz | model estimate | pnoise (1) |
-| phase_noise_stretch | phase noise at 1 MHz offset | -100.61 (slow) | -100.17 | -98.99 (fast) | at most -100 (stretch) | dBc/Hz | model estimate | pnoise (1) |
-| taper_gain | phase noise on the uniform minus the tapered ladder | 0.28 (fast) | 0.3 | 0.33 (slow) | at least 3 (stretch) | dB | model estimate | pnoise (1) |
-| model_agreement | largest model error over the 32 codes after a one-point fit | 0.178 (fast) | 0.2267 | 0.2919 (slow) | at most 0.2 | % | model against extracted core | model (1) |
+| phase_noise | phase noise at 1 MHz offset | -100.26 (slow) | -99.74 | -98.65 (fast) | at most -95 | dBc/Hz | model estimate | pnoise (1) |
+| phase_noise_stretch | phase noise at 1 MHz offset | -100.26 (slow) | -99.74 | -98.65 (fast) | at most -100 (stretch) | dBc/Hz | model estimate | pnoise (1) |
+| taper_gain | phase noise on the uniform minus the tapered ladder | 0.18 (fast) | 0.19 | 0.22 (slow_hot) | at least 3 (stretch) | dB | model estimate | pnoise (1) |
+| model_agreement | largest model error over the 32 codes after a one-point fit | 0.1918 (fast) | 0.225 | 0.2652 (slow) | at most 0.2 | % | model against extracted core | model (1) |
 | seq_bench | failures of the self-checking bench |  | 0 |  | at most 0 |  | RTL | seqtb (1) |
 | seq_reset | unknown outputs in the reset test |  | 0 |  | at most 0 |  | RTL | seqtb (1) |
 | seq_setup_slow | setup slack at the flow's slow corner |  | 2.2454 |  | at least 0 | ns | routed flow | seqflow (1) |
@@ -66,11 +66,12 @@ The corners are these:
 |---|---|---|---|---|
 | tt | tt | 1.2 | 27 | typical |
 | slow | ss | 1.08 | 0 | res wcs, cap wcs, hbt wcs |
+| slow_hot | ss | 1.08 | 85 | res wcs, cap wcs, hbt wcs |
 | fast | ff | 1.32 | 85 | res bcs, cap bcs, hbt bcs |
 
 ## Operation
 
-EN is sampled on CLK. The first edge with EN high raises the bias, the next one starts the core, and READY rises four edges after the first, once the swing has settled. EN low clears the enables and READY at the next edge, and RSTN clears them at once. CODE may change while the LO runs. After a code change the frequency settles within 2 ns at tt and 3.5 ns at slow (model bench, extracted core), so a frequency count starts at least 4 ns after it.
+EN is sampled on CLK. The first edge with EN high raises the bias, the next one starts the core, and READY rises four edges after the first, once the swing has settled. EN low clears the enables and READY at the next edge, and RSTN clears them at once. CODE may change while the LO runs. After a code change the frequency settled within 2 ns at tt and 3.5 ns at slow (model bench, extracted core with the 12 um bank switch used before the slow_hot corner), so a frequency count starts at least 4 ns after it.
 
 Trim takes one frequency reading at the reference code and picks the code from the shipped typical model (laotaperosc/trim.py). It refuses a reading that is not a number, one that needs a load scale outside 0.8 to 1.2, and a target that no code reaches within half a step.
 
@@ -91,15 +92,15 @@ Each drawn cell is also signed off alone from its extracted layout, with DRC and
 
 | row | what | min | typ | max | limit | unit | view | bench (run) |
 |---|---|---|---|---|---|---|---|---|
-| g_neg_ms | negative conductance of the pair at 15 GHz | 3.9388 (slow) | 4.3333 | 4.5321 (fast) | at least 3.5 | mS | extracted cell | pair_ac (2) |
-| tail_ma | tail current | 1.1005 (slow) | 1.2819 | 1.4585 (fast) | 1 to 1.6 | mA | extracted cell | tail_dc (3) |
-| c_full_ff | capacitance added by code 31 at 15 GHz | 95.119 (fast) | 108.77 | 122.26 (slow) | 85 to 125 | fF | extracted cell | bank_ac (4) |
+| g_neg_ms | negative conductance of the pair at 15 GHz | 5.1612 (slow) | 5.8101 | 6.1451 (fast) | at least 3.5 | mS | extracted cell | pair_ac (2) |
+| tail_ma | tail current | 1.4406 (slow) | 1.7398 | 1.9917 (fast) | 1.3 to 2.1 | mA | extracted cell | tail_dc (3) |
+| c_full_ff | capacitance added by code 31 at 15 GHz | 109.26 (fast) | 125.11 | 140.88 (slow) | 98 to 145 | fF | extracted cell | bank_ac (4) |
 
 ## Runs
 
 This sheet is generated by scripts/make_datasheet.py from these runs:
 
-1. clean-clone .ci/run of 2026-12-23 on commit 88ac3e5, model bench at 1 ps steps, signoff run signoff/laotaperosc.toml (build/signoff/laotaperosc/spec/values.csv)
-2. signoff run of each cell's configuration in the same clean clone, 2026-12-23, signoff run signoff/swo_pair.toml (build/signoff/swo_pair/spec/values.csv)
-3. signoff run of each cell's configuration in the same clean clone, 2026-12-23, signoff run signoff/swo_tail.toml (build/signoff/swo_tail/spec/values.csv)
-4. signoff run of each cell's configuration in the same clean clone, 2026-12-23, signoff run signoff/swo_bank.toml (build/signoff/swo_bank/spec/values.csv)
+1. clean-clone .ci/run of commit 828b49e on 2026-12-23, signoff run signoff/laotaperosc.toml (build/signoff/laotaperosc/spec/values.csv)
+2. clean-clone .ci/run of commit 828b49e on 2026-12-23, signoff run signoff/swo_pair.toml (build/signoff/swo_pair/spec/values.csv)
+3. clean-clone .ci/run of commit 828b49e on 2026-12-23, signoff run signoff/swo_tail.toml (build/signoff/swo_tail/spec/values.csv)
+4. clean-clone .ci/run of commit 828b49e on 2026-12-23, signoff run signoff/swo_bank.toml (build/signoff/swo_bank/spec/values.csv)

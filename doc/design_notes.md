@@ -334,6 +334,12 @@ by hand with ngspice on both netlists, gear at 0.5 ps for 14 ns:
 The two agree to 3e-5 ppm. Merging keeps the schematic device's mismatch as well,
 because copies made with m share one draw.
 
+With the merge, trapezoidal steps (see Reading the frequency) and the fourth corner, the
+clean-clone `.ci/run` of commit 828b49e with an empty HOME took 1178 s on 8 cores and
+82.7 CPU-minutes (user 81.9, system 0.8), against 64 minutes and 258 CPU-minutes for the
+three corners before. The planted fault bank_bits_reversed costs nothing while
+model_agreement is open, because the sign-off refuses it without running it.
+
 ## Reading the frequency
 
 ### Integration step
