@@ -494,6 +494,16 @@ bench reads 8.35, 9.21 and 7.47% at tt, slow and fast, and the codes are not mon
 (clean-clone CI run of 2026-12-23). The sign-off can't count the fault as caught while
 model_agreement fails without it, so the fault is listed as open as well.
 
+The attempts above were made on the core before the slow_hot corner, with gear or
+uncorrected trapezoidal steps. The bench now starts from the operating point like the
+tune bench, steps at 2 ps and corrects each code's reading (see Reading the frequency),
+and on the re-centred core it reads 0.225, 0.265, 0.240 and 0.192% at tt, slow, slow_hot
+and fast, all 32 codes monotonic (clean-clone CI run of commit 828b49e). The wider bank
+puts the step near 15 GHz at 0.41% at tt and 0.50% at slow, and the trim now picks codes
+four away from the reference at slow and slow_hot. The trimmed error there is 0.189 and
+0.299%, above the 0.25% we expected once the readings had settled, and the model's slope
+is the likely cause.
+
 ## Sequencer bench and flow
 
 The seqtb bench (benches/seqtb.py) compiles rtl/swo_seq.sv with tb/swo_seq_tb.sv in
