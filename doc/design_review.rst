@@ -642,11 +642,11 @@ The numbers are those of the review of the drawn core and the model.
        per-finger frequency to 3e-5 ppm in 53 CPU s against 161 s. The frequency benches
        and the wake take trapezoidal steps of 1.5 ps (the model bench 2 ps) with the
        step's error taken out.
-       The clean-clone .ci/run of commit 828b49e took 1178 s on 8 cores and 82.7
+       The clean-clone .ci/run of commit a0bd585 took 1178 s on 8 cores and 82.7
        CPU-minutes.
      - .ci/run prints user and system time; design notes, Simulation cost
    * - Figures
      - The README's tables, doc/datasheet.md and its plots were taken again from the
-       clean-clone .ci/run of commit 828b49e, each naming its run and view.
+       clean-clone .ci/run of commit a0bd585, each naming its run and view.
      - make datasheet, make plots
 

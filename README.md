@@ -34,7 +34,7 @@ and the run, and its plots. The rows still open are listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 828b49e on 2026-12-23
+Every figure below comes from the clean-clone `.ci/run` of commit a0bd585 on 2026-12-23
 (signoff run of signoff/laotaperosc.toml), on the extracted pair, tail and bank
 (capacitance only, parallel fingers merged) with the buffer and sequencer as
 schematics. The ladder Q comes from the ideal RLGC ladder, the phase noise from
@@ -122,7 +122,7 @@ doc/datasheet.md and its plots from a finished sign-off run in build/signoff. Lo
 runs stay outside CI: `make crossings`, `make wake-mismatch` and `make wake-reltol`,
 whose results are in doc/design_notes.md.
 
-The clean-clone `.ci/run` of commit 828b49e with an empty HOME on 8 cores passed and
+The clean-clone `.ci/run` of commit a0bd585 with an empty HOME on 8 cores passed and
 printed "CI wall time: 1178 s, user 81.9 min, system 0.8 min". The macro's rows took
 9.4 minutes of that. On a 2-core machine the same run is estimated at about 45 minutes
 (not run there).

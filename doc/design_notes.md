@@ -335,7 +335,7 @@ The two agree to 3e-5 ppm. Merging keeps the schematic device's mismatch as well
 because copies made with m share one draw.
 
 With the merge, trapezoidal steps (see Reading the frequency) and the fourth corner, the
-clean-clone `.ci/run` of commit 828b49e with an empty HOME took 1178 s on 8 cores and
+clean-clone `.ci/run` of commit a0bd585 with an empty HOME took 1178 s on 8 cores and
 82.7 CPU-minutes (user 81.9, system 0.8), against 64 minutes and 258 CPU-minutes for the
 three corners before. The planted fault bank_bits_reversed costs nothing while
 model_agreement is open, because the sign-off refuses it without running it.
@@ -498,7 +498,7 @@ The attempts above were made on the core before the slow_hot corner, with gear o
 uncorrected trapezoidal steps. The bench now starts from the operating point like the
 tune bench, steps at 2 ps and corrects each code's reading (see Reading the frequency),
 and on the re-centred core it reads 0.225, 0.265, 0.240 and 0.192% at tt, slow, slow_hot
-and fast, all 32 codes monotonic (clean-clone CI run of commit 828b49e). The wider bank
+and fast, all 32 codes monotonic (clean-clone CI run of commit a0bd585). The wider bank
 puts the step near 15 GHz at 0.41% at tt and 0.50% at slow, and the trim now picks codes
 four away from the reference at slow and slow_hot. The trimmed error there is 0.189 and
 0.299%, above the 0.25% we expected once the readings had settled, and the model's slope
