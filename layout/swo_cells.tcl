@@ -443,15 +443,21 @@ proc draw_swo_tail {} {
     set h2 24.95
     set h3 25.55
 
+    # MIRROR ROW
+    # 37 two-finger units at a 1.36 um pitch, MD in the middle.
+    set last 36
+    set diode 18
+    set row_end [expr {1.32 + 1.36 * ($last + 1)}]   ;# outer edge of the last source strip
+
     # TAIL AND VSS BUSES
     # Both carry the full tail current, up to 2.1 mA, so each is metal2 and
     # metal3 in parallel, 3 um and 2 um wide.
     foreach metal {metal2 metal3} {
-        paint_rect $metal 0.6 0.0 52.48 3.0
-        paint_rect $metal 0.3 3.6 52.48 5.6
+        paint_rect $metal 0.6 0.0 [expr {$row_end + 0.84}] 3.0
+        paint_rect $metal 0.3 3.6 [expr {$row_end + 0.84}] 5.6
     }
-    paint_rect via2 0.8 0.2 52.28 2.8
-    paint_rect via2 0.5 3.8 52.28 5.4
+    paint_rect via2 0.8 0.2 [expr {$row_end + 0.64}] 2.8
+    paint_rect via2 0.5 3.8 [expr {$row_end + 0.64}] 5.4
 
     # SUBSTRATE TAP
     paint_rect psubdiff 0.3 3.6 0.8 15.0
@@ -466,8 +472,6 @@ proc draw_swo_tail {} {
     # units on each side and the diode unit MD in the middle, so MD sits on
     # the centroid of MT. The end units are tail units rather than dummies,
     # which takes the ratio to 36 without moving MD and its routing.
-    set last 36
-    set diode 18
     for {set k 0} {$k <= $last} {incr k} {
         set x [expr {2.0 + 1.36 * $k}]
         if {$k == $diode} {
@@ -593,7 +597,7 @@ proc draw_swo_tail {} {
     paint_rect metal1 1.05 26.2 27.0 27.0
 
     # TRACKS BELOW THE NMOS ROW
-    apply $track $t1 1.51 51.45
+    apply $track $t1 [expr {2.0 - 0.49}] [expr {2.0 + 1.36 * $last + 0.49}]
     apply $track $t2 3.36 26.97
     apply $track $t3 0.3 20.82
     apply $track $t4 8.91 11.35
@@ -677,8 +681,9 @@ proc draw_swo_tail {} {
     apply $cut via2 20.6 $g1
     apply $cut via2 20.6 $h1
     # ND from the diode drain to the cascode source
-    apply $riser 26.48 6.45 9.95
-    apply $cut via2 26.48 $t4
+    set x_diode [expr {2.0 + 1.36 * $diode}]
+    apply $riser $x_diode 6.45 9.95
+    apply $cut via2 $x_diode $t4
     # AVDD from the tap to the sources
     apply $riser 1.2 18.75 26.75
     apply $cut via2 1.2 $p1
