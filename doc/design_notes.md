@@ -678,6 +678,16 @@ copies now feed the shared TAIL.
 ## Bench faults met on the way
 
 - The ladder sweep stopped at 21 GHz after f_q moved to 20.7 GHz, so the upper -3 dB
-  edge was not found. The sweep now runs to 26 GHz.
+  edge was not found. The sweep ran to 26 GHz after that, and failed again the same way
+  when the re-centring took f_q to 26.79 GHz. It now runs to 32 GHz on the same 2.5 MHz
+  grid.
+- With the merged netlists named in signoff/laotaperosc.toml, `signoff extract` of that
+  configuration wrote the merged netlist back into build/extracted, and the next merge
+  refused it as already merged. The per-finger extraction now runs from
+  layout/extract.toml, which names no extracted netlist.
+- The first trapezoidal correction required equal steps in its window, and every
+  reading failed on the 35 ns stop time, which cut the last step to 0.75 ps. The wake
+  has the clock's breakpoints in its window as well. The correction now takes the step
+  whose cube, averaged over time, equals that of the window's steps.
 - A `foreach` loop variable written as `$code.txt` was read by ngspice as a variable
   named `code.txt`. The decks use `{$c}`.
