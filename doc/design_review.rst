@@ -593,8 +593,9 @@ that followed added a 16 um bank switch and a ratio of 36.
    * - F6
      - The CPU budget rests on a per-point cost taken at 0.5 ps.
      - risks the 100 CPU-minute budget
-     - Measured at each step (design notes, Integration step). The clean-clone CI run
-       took 82.7 CPU-minutes and 1178 s on 8 cores, quoted in the README.
+     - Measured at each step (design notes, Integration step). Two clean-clone CI runs of
+       the same work took 82.7 and 110.2 CPU-minutes, so the budget is not met with
+       margin (see G21).
      - .ci/run prints user and system time
    * - F7
      - The model bench holds each code 4.5 ns, under the 5.4 ns settling time.
@@ -643,7 +644,8 @@ The numbers are those of the review of the drawn core and the model.
        and the wake take trapezoidal steps of 1.5 ps (the model bench 2 ps) with the
        step's error taken out.
        The clean-clone .ci/run of commit a0bd585 took 1178 s on 8 cores and 82.7
-       CPU-minutes.
+       CPU-minutes, and a second one, of commit 96f19b1 with equal figures, 1587 s and
+       110.2 CPU-minutes. The budget is open in signoff/pending as ci_cpu_time.
      - .ci/run prints user and system time; design notes, Simulation cost
    * - Figures
      - The README's tables, doc/datasheet.md and its plots were taken again from the

@@ -123,9 +123,11 @@ runs stay outside CI: `make crossings`, `make wake-mismatch` and `make wake-relt
 whose results are in doc/design_notes.md.
 
 The clean-clone `.ci/run` of commit a0bd585 with an empty HOME on 8 cores passed and
-printed "CI wall time: 1178 s, user 81.9 min, system 0.8 min". The macro's rows took
-9.4 minutes of that. On a 2-core machine the same run is estimated at about 45 minutes
-(not run there).
+printed "CI wall time: 1178 s, user 81.9 min, system 0.8 min". A second one, of commit
+96f19b1 with the same benches and equal figures, passed and printed "CI wall time:
+1587 s, user 109.2 min, system 1.0 min", over the 100 CPU-minutes allowed, so the cost
+stays open in `signoff/pending` (ci_cpu_time). On a 2-core machine such a run is
+estimated at 45 to 60 minutes (not run there).
 
 ## Layout of the sources
 

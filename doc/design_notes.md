@@ -337,8 +337,15 @@ because copies made with m share one draw.
 With the merge, trapezoidal steps (see Reading the frequency) and the fourth corner, the
 clean-clone `.ci/run` of commit a0bd585 with an empty HOME took 1178 s on 8 cores and
 82.7 CPU-minutes (user 81.9, system 0.8), against 64 minutes and 258 CPU-minutes for the
-three corners before. The planted fault bank_bits_reversed costs nothing while
-model_agreement is open, because the sign-off refuses it without running it.
+three corners before. A second clean-clone run, of commit 96f19b1 (the same benches and
+netlists, equal figures), took 1587 s and 110.2 CPU-minutes, so the host's speed moves
+the cost by a third and the 100 CPU-minute budget is not met with margin. In that run
+the macro's rows took 755 s and the planted faults 575 s. The sign-off cannot count
+bank_bits_reversed while model_agreement is open, but it still runs the model bench with
+the fault at every corner, so the model bench runs eight times, and the trim bench runs
+eighteen transients at tt for its eight mismatch samples. Tried and not taken: reltol
+1e-3 in the tune deck saved 8% of its CPU time for equal frequencies, and the wake at
+2 ps about 15% for equal swing, settle and seed.
 
 ## Reading the frequency
 
