@@ -351,12 +351,12 @@ Review of the drawn core's budgets
      - bank_ac prints every bit at every corner (swo_bank.toml)
    * - D2
      - At 54 degrees the taper hardly beats a uniform line. The loaded Q ratio is
-       1.13 at the reference code and 1.10 at code 31 against configuration 3, and
-       near 1.04 against the best uniform line at that angle.
+       1.13 at the reference code and 1.10 at code 31 against configuration 3.
+       Loaded at the oscillation frequency, uniform configurations 4 and 5 have a
+       higher Q than the tapered ladder.
      - stretch taper_gain out of reach, no binding row
      - Not fixed in this part. The fixed load comes from the drawn pair and bank, and
-       only a smaller load brings the line back towards 65 degrees. The phase-noise
-       work compares against the best uniform ladder at the same core.
+       only a smaller load brings the line back towards 65 degrees.
      - ladder prints the loaded ratios; pnoise (pending)
    * - D3
      - The buffer's gain stays below 0.6 at slow at any current in the budget (0.58 to
@@ -472,7 +472,7 @@ seqflow benches were built and run, and each is written as the case that showed 
        part. See the design notes.
      - pnoise at every corner
    * - E4
-     - The taper gains about 0.3 dB against the best uniform ladder at the same core
+     - The taper gains about 0.3 dB against uniform configuration 3 at the same core
        and current, not the 2 dB the plan expected (D2 foresaw most of this). The core
        is voltage limited, so a higher Rp raises the swing only 3.4%, and F rises with
        Rp.
@@ -647,6 +647,11 @@ The numbers are those of the review of the drawn core and the model.
        CPU-minutes, and a second one, of commit 96f19b1 with equal figures, 1587 s and
        110.2 CPU-minutes. The budget is open in signoff/pending as ci_cpu_time.
      - .ci/run prints user and system time; design notes, Simulation cost
+   * - Documents
+     - The datasheet and README say that the phase-noise estimate leaves out the tail's
+       low-frequency noise, that the loaded Q ratios are against configuration 3, that
+       IREF must settle before EN, and at which code the sleep current is given.
+     - make_datasheet.py; README
    * - Figures
      - The README's tables, doc/datasheet.md and its plots were taken again from the
        clean-clone .ci/run of commit a0bd585, each naming its run and view.

@@ -57,12 +57,12 @@ DESCRIPTIONS = {
     "lo_typical": "LO frequency after wake, reference code",
     "lo_corners": "LO frequency after wake, reference code",
     "active_power": "AVDD and DVDD power while running",
-    "powerdown": "AVDD current with EN low",
+    "powerdown": "AVDD current with EN low, at the reference code; higher codes leak more",
     "startup": "open-loop gain at code 31",
-    "ladder_q": "Q of the tapered over the best uniform ladder",
+    "ladder_q": "Q of the tapered over the best uniform ladder, each bare at its own quarter-wave resonance",
     "phase_noise": "phase noise at 1 MHz offset",
     "phase_noise_stretch": "phase noise at 1 MHz offset",
-    "taper_gain": "phase noise on the uniform minus the tapered ladder",
+    "taper_gain": "phase noise on uniform configuration 3 (best bare Q) minus that on the tapered ladder",
     "model_agreement": "largest model error over the 32 codes after a one-point fit",
     "seq_bench": "failures of the self-checking bench",
     "seq_reset": "unknown outputs in the reset test",
@@ -292,11 +292,13 @@ def pin_table(reference):
         "| CLK | input | DVDD | sequencer clock, 250 MHz |",
         "| RSTN | input | DVDD | asynchronous reset, active low |",
         "| EN | input | DVDD | enable, synchronous to CLK (high wakes the macro, low powers it down) |",
-        "| IREF | input | AVDD | 50 uA reference current, sunk from the chip's bandgap-over-poly reference |",
+        "| IREF | input | AVDD | 50 uA reference current, sunk from the chip's bandgap-over-poly reference, must have "
+        "settled before EN is sampled high |",
         f"| CODE0..CODE4 | input | AVDD | bank code, CODE0 the least significant bit (code 0 gives the highest "
         f"frequency, code {reference} is the untrimmed setting) |",
         "| LOP, LON | output | AVDD | differential LO to the mixer's LO gates |",
-        "| READY | output | DVDD | high once the LO swing has settled |",
+        "| READY | output | DVDD | high four CLK edges after EN is sampled high, a wait that the swing settles within; "
+        "it does not sense the LO |",
     ]
 
 
@@ -319,7 +321,8 @@ def document(macro, cells, runs, reference):
         "laotaperosc is a power-gated 15 GHz local-oscillator hard macro on IHP SG13G2 for a duty-cycled "
         "wearable radar. A quarter-wave standing-wave oscillator on a tapered 25 ohm line is trimmed by a 5-bit "
         "capacitor bank and drives the mixer's LO gates through a source follower. One EN edge wakes it, and "
-        "READY rises once the swing has settled.",
+        "READY rises after a counted wait of four CLK edges that does not sense the LO, so IREF must have settled "
+        "before EN is sampled high.",
         "",
         "## Pins",
         "",
@@ -339,7 +342,10 @@ def document(macro, cells, runs, reference):
         "and in the wake and sleep benches the sequencer's standard cells, are schematics.",
         "- schematic ladder: the ideal RLGC ladder of the line, which no corner moves.",
         "- model estimate: Leeson's formula fed by .noise on the extracted open-loop core and the line's Q, "
-        "because ngspice has no periodic noise analysis.",
+        "because ngspice has no periodic noise analysis. The estimate leaves out the tail current's low-frequency "
+        "noise, which is common mode in the open-loop core but moves the frequency of the running core. Counted "
+        "through that frequency pushing, it alone takes the phase noise at 1 MHz past the -95 dBc/Hz limit at tt "
+        "and fast.",
         "- model against extracted core: the frequency model after a one-point fit, against a stepped "
         "transient of all 32 codes on the extracted core.",
         "- RTL: the sequencer's self-checking bench and reset test in Icarus.",
@@ -357,7 +363,8 @@ def document(macro, cells, runs, reference):
         "## Operation",
         "",
         "EN is sampled on CLK. The first edge with EN high raises the bias, the next one starts the core, and "
-        "READY rises four edges after the first, once the swing has settled. EN low clears the enables and "
+        "READY rises four edges after the first. READY is a counted wait with no input from the LO, so IREF must "
+        "have settled before EN is sampled high, or READY rises while no LO runs. EN low clears the enables and "
         "READY at the next edge, and RSTN clears them at once. CODE may change while the LO runs. After a code "
         "change the frequency settled within 2 ns at tt and 3.5 ns at slow (model bench, extracted core with "
         "the 12 um bank switch used before the slow_hot corner), so a frequency count starts at least 4 ns "

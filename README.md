@@ -36,12 +36,15 @@ and the run, and its plots. The rows still open are listed in `signoff/pending`.
 
 Every figure below comes from the clean-clone `.ci/run` of commit a0bd585 on 2026-12-23
 (signoff run of signoff/laotaperosc.toml), on the extracted pair, tail and bank
-(capacitance only, parallel fingers merged) with the buffer and sequencer as
-schematics. The ladder Q comes from the ideal RLGC ladder, the phase noise from
-Leeson's formula on .noise of the extracted open-loop core (an estimate, because ngspice
-has no periodic noise analysis), and the sequencer's rows from its RTL bench in Icarus
-and the routed flow. The trim figures use `laotaperosc/shipped_model.json`, made from the
-same extraction at typical. doc/datasheet.md gives the same rows with their views,
+(capacitance only, parallel fingers merged) with the buffer and sequencer as schematics.
+The ladder Q comes from the ideal RLGC ladder, the phase noise from Leeson's formula on
+.noise of the extracted open-loop core (an estimate, because ngspice has no periodic
+noise analysis), and the sequencer's rows from its RTL bench in Icarus and the routed
+flow. The estimate leaves out the tail current's low-frequency noise, which is common
+mode in the open-loop core but moves the frequency of the running core. Counted through
+that frequency pushing, it alone takes the phase noise at 1 MHz past the -95 dBc/Hz
+limit at tt and fast. The trim figures use `laotaperosc/shipped_model.json`, made from
+the same extraction at typical. doc/datasheet.md gives the same rows with their views,
 generated from that run.
 
 | row | limit | tt | slow | slow_hot | fast | bench |
@@ -57,7 +60,7 @@ generated from that run.
 | ready_after_settle | at least 0 ns | 7.59 | 6.85 | 6.73 | 7.53 | wake |
 | lo_typical, lo_corners | 14.4 to 15.6 GHz | 14.914 | 14.754 | 14.772 | 15.115 | wake |
 | active_power | at most 14 mW | 5.52 | | | | wake |
-| powerdown | at most 2 uA | | | | 0.92 | sleep |
+| powerdown | at most 2 uA | | | | 0.92 at the reference code; higher codes leak more | sleep |
 | startup (code 31) | at least 2 | 2.86 | 2.43 | 2.08 | 2.99 | openloop |
 | ladder_q | at least 1.3 | 1.46 | | | | ladder |
 | phase_noise (1 MHz, estimate) | at most -95 dBc/Hz | -99.74 | -100.26 | -99.27 | -98.65 | pnoise |
@@ -73,12 +76,14 @@ The sequencer's slacks are timed at the flow's own slow and fast Liberty corners
 5% derate, and are listed at tt because no macro corner bears on them. Every frequency
 is read over the last 3 ns of a settled oscillation and corrected for the trapezoidal
 step, and the tune, trim and pnoise benches print its drift against 5 ns earlier (at
-most 0.0021% in this run). The loaded Q ratios, for information, are 1.098 at the
-reference code and 1.071 at code 31 (ladder bench with the extracted loads). The wake
-also prints the start seed 1 ns after core_en (21.2, 1.42, 1.14 and 26.0 mV at tt,
-slow, slow_hot and fast) and the buffer gain (0.552 to 0.563). The model's error is a
-slope across the range, which the one-point fit can't take up, and the row stays open
-(see the design notes, Frequency model).
+most 0.0021% in this run). The loaded Q ratios against uniform configuration 3, for
+information, are 1.098 at the reference code and 1.071 at code 31 (ladder bench with the
+extracted loads). Loaded at the oscillation frequency, uniform configurations 4 and 5
+have a higher Q than the tapered ladder. The wake also prints the start seed 1 ns after
+core_en (21.2, 1.42, 1.14 and 26.0 mV at tt, slow, slow_hot and fast) and the buffer
+gain (0.552 to 0.563). The model's error is a slope across the range, which the
+one-point fit can't take up, and the row stays open (see the design notes, Frequency
+model).
 
 The range ends were re-centred for the two crossings that move them most, which
 signoff/laotaperosc_crossings.toml runs on every landing with the specification's range

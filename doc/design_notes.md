@@ -599,13 +599,15 @@ against the shelf would improve whenever the gate resistors grew noisier.
 | taper gain (dB) | 0.30 | 0.33 | 0.28 |
 
 The taper gains only 0.3 dB against the 3 dB stretch and the 2 dB the plan expected.
-The loaded Q ratio with the devices is 1.09, which is worth 0.74 dB. The class-C core
-is voltage limited, so the taper's higher Rp raises the swing by only 3.4% and Ps
-falls slightly (about -0.1 dB), and F rises with Rp (-0.29 dB) because the device noise
-current is the same on both lines. The open-loop impedance resonates 4.7 to 5% above
-the oscillation, because the broken loop holds the cross-coupled gates at AC ground
-and the pair's Cgd loses its Miller doubling, so f0 comes from the transient. Tail
-noise is common mode in the open core and is not in the estimate.
+The loaded Q ratio with the devices against configuration 3 is 1.09, which is worth
+0.74 dB. Loaded at the oscillation frequency, uniform configurations 4 and 5 have a
+higher Q than the tapered ladder. The class-C core is voltage limited, so the taper's
+higher Rp raises the swing by only 3.4% and Ps falls slightly (about -0.1 dB), and F
+rises with Rp (-0.29 dB) because the device noise current is the same on both lines.
+The open-loop impedance resonates 4.7 to 5% above the oscillation, because the broken
+loop holds the cross-coupled gates at AC ground and the pair's Cgd loses its Miller
+doubling, so f0 comes from the transient. Tail noise is common mode in the open core
+and is not in the estimate.
 
 The bench checks that each kit poly resistor type in the netlist (rppd and rhigh)
 makes 4kTR in .noise (ratio 1.0000 at every corner) and fails on any negative or nan
